@@ -30,12 +30,12 @@ RSEL1 sel1  0  200
 VBAL  inp  vp  {vbal}
 
 .options method=gear reltol=1e-3
-.tran 2n {tstop}
+.tran 2n {tstop} uic
 
 .control
 save v(out) v(vp) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
 run
-let vsup = v(vdd)[0]
+meas tran vsup find v(vdd) at=1u > /dev/null
 let half = vsup / 2
 
 let worst_dc   = 0

@@ -33,13 +33,13 @@ RSEL1 sel1_src sel1  200
 RJOIN inp vp 1m
 
 .options method=gear reltol=1e-3
-.tran 2n {tstop}
+.tran 2n {tstop} uic
 
 .control
 save v(out) v(vp) v(done) v(drvpad) v(xch.sum) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(VSUP) v(vdd)
 run
 
-let vsup = v(vdd)[0]
+meas tran vsup find v(vdd) at=1u > /dev/null
 let half = vsup / 2
 let ok   = 1
 
@@ -102,16 +102,16 @@ let index = 0
 let lo2 = 0.02 * vsup
 repeat 3
   let t_from = starts[index]
-  let t_e2  = 0
   let t_e50 = 0
-  meas tran t_e2 when v(drvpad)=$&lo2 rise=1 from=$&t_from > /dev/null
   meas tran t_e50 when v(drvpad)=$&half rise=1 from=$&t_from > /dev/null
   if t_e50 eq 0
     echo "read $&index: plate never rose"
     let ok = 0
   else
     let t_read = t_e50 + 400e-9
-    meas tran v_before find v(out) at=$&t_e2 > /dev/null
+    * OUT moves about 30 mV/ns here, so it is read at the crossing itself
+    * rather than at a time rounded by the control language
+    meas tran v_before find v(out) when v(drvpad)=$&lo2 rise=1 from=$&t_from > /dev/null
     meas tran v_after find v(out) at=$&t_read > /dev/null
     meas tran v_plate find v(drvpad) at=$&t_read > /dev/null
     let steps[index] = v_after - v_before

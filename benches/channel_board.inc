@@ -5,7 +5,9 @@
 * ==============================================================================
 * Supply and corner sense
 * ==============================================================================
-VSUP  VDD  0  {vdd}
+* The supply ramps up in 0.5 us from an uncharged circuit, so the transient
+* starts without an operating point, which did not converge at slow_cold.
+VSUP  VDD  0  pwl(0 0 0.5u {vdd})
 BTS   tsense  0  V=temper
 
 * ==============================================================================

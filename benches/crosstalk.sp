@@ -30,12 +30,13 @@ RAGG  agg_src  agg  50
 CAGG  agg      sns2  2p
 
 .options method=gear reltol=1e-3
-.tran 2n {tstop}
+.tran 2n {tstop} uic
 
 .control
 save v(out) v(done) v(vdd)
 run
-let half = v(vdd)[0] / 2
+meas tran vsup find v(vdd) at=1u > /dev/null
+let half = vsup / 2
 let t_done = 0
 meas tran t_done when v(done)=$&half rise=1 > /dev/null
 if t_done gt 0

@@ -39,7 +39,7 @@ XM10   x_n     clk_i   VDD     VDD  sg13_lv_pmos  w=1u    l=0.13u
 * ==============================================================================
 * Inverters give o_p and o_n the same load in either state of the latch. A
 * NAND input on each node loads it through a channel that depends on q, which
-* showed up as several mV of hysteresis.
+* moved the trip point by 6.6 mV at tt.
 
 * set and reset
 XA1N   set     o_p     VSS     VSS  sg13_lv_nmos  w=0.5u  l=0.13u        $ small and identical on o_p and o_n

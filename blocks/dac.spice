@@ -472,7 +472,7 @@ XR239  VDD  s239 VSS  rppd  w=1u  l=4.6u  b=0
 * NMOS and a PMOS are both nearly off. The path stays under 22 kOhm there.
 
 * group 0
-XS00N    s118       fine0      group0     VSS  sg13_lv_nmos  w=1.5u  l=0.5u   $ 16 kOhm worst over 0.53 to 0.81 V at slow_cold
+XS00N    s118       fine0      group0     VSS  sg13_lv_nmos  w=1.5u  l=0.5u   $ 14.6 kOhm worst over 0.53 to 0.81 V at slow_cold
 XS00P    s118       fine0_b    group0     VDD  sg13_lv_pmos  w=2u    l=0.13u
 XS01N    s119       fine1      group0     VSS  sg13_lv_nmos  w=1.5u  l=0.5u
 XS01P    s119       fine1_b    group0     VDD  sg13_lv_pmos  w=2u    l=0.13u

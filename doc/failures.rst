@@ -64,6 +64,31 @@ The failures of the analog blocks are listed in the following table.
      - A plain select latch enabled by rst raced the logic, which updates the
        select request about 1 ns before rst falls.
      - A master-slave register that takes the select when rst rises.
+   * - dac
+     - A six-level binary tree of 126 gates put about 2.8 pF on the string,
+       so the tap's time constant after EN was 320 ns at tt.
+     - A two-level 8 x 8 tree (two gates in series, two 3-to-8 NAND3
+       decoders), which gives 148 to 210 ns.
+   * - dac
+     - Short NMOS tree switches were nearly off near 0.53 V at slow_cold,
+       the bottom of the range.
+     - Tree NMOS at L = 0.5 um, whose lower threshold keeps the path at
+       18.8 kOhm or less at slow_cold.
+   * - comparator
+     - The input pair had 4 um2, not 8, because ``w`` of the kit's device is
+       the total width and not the width of one finger.
+     - ``w=8u l=1u ng=2`` for 8 um2.
+   * - comparator
+     - A NAND latch wired straight to the StrongARM outputs loaded them by an
+       amount that depended on q, which gave -6.6 mV of offset with no
+       mismatch and could hold q.
+     - Identical inverters between the StrongARM and a NOR latch, which gives
+       0.007 mV.
+   * - comparator
+     - Offset sigma of 4.2 mV with a fast tail, a 4 um2 pair and a short
+       latch.
+     - A 1 um / 0.5 um tail, the 8 um2 pair and a 2 um / 0.5 um latch give
+       2.46 mV at slow_cold over 20 samples.
 
 3 Testbenches and logic
 =======================
@@ -105,3 +130,25 @@ following table.
      - Crosstalk read as a voltage on a 10 pF sum node was at the simulator's
        numerical floor.
      - The testbench holds sum with a source and integrates its current.
+   * - channel
+     - Every trial decided that OUT was below the tap and the search ended at
+       code 63. The ADC model connected its discharged 2 pF capacitor at the
+       CLK rise, the moment of the strobe, and pulled OUT down by 340 mV.
+     - The ADC's acquisition starts 50 ns after the CLK rise, once the reset
+       has closed, as the timing rule of the ADC requires.
+   * - channel
+     - The operating point of the whole channel did not converge at slow_cold
+       (NaN on the pad nodes after gmin and source stepping), although every
+       block converged on its own.
+     - The channel testbenches start from an uncharged circuit with ``uic``
+       and ramp the supply up in 0.5 us, which is also the power-up.
+   * - comparator testbench
+     - "Timestep too small" voided 1 of 20 mismatch samples near a
+       metastable decision.
+     - Each bisection run strobes at 10 ns and stops at 25 ns with a 25 ps
+       step limit.
+   * - dac testbench
+     - 64 separate operating points to find the tree resistance took 2.5
+       minutes.
+     - One DC sweep over the codes, with a probe current that is switched off
+       during the transient.

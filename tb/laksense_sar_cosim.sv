@@ -11,8 +11,16 @@ module laksense_sar_cosim (
 
     // pins   = {clk, en, sel[1], sel[0], cmp}
     // d_cosim hands an input over only at its first change, so an input that
-    // is still unknown is taken as low, as the pins are at power-up.
+    // is still unknown is taken as low, as the pins are at power-up. EN is
+    // also unknown for the first picosecond, so its fall to low resets the
+    // logic at power-up as a low EN does on silicon.
     logic [4:0] known;
+    logic       powering = 1'b1;
+    logic       enable;
+
+    initial #0.001 powering = 1'b0;
+
+    assign enable = powering ? 1'bx : known[3];
 
     always_comb
         for (int bit_index = 0; bit_index < 5; bit_index++)
@@ -21,7 +29,7 @@ module laksense_sar_cosim (
     // drives = {code[5:0], rst_req, drv_req, sel_req[1:0], strobe, done}
     laksense_sar sar (
         .clk     (known[4]),
-        .en      (known[3]),
+        .en      (enable),
         .sel     (known[2:1]),
         .cmp     (known[0]),
         .code    (drives[11:6]),

@@ -1,0 +1,115 @@
+laksense calibration range-end testbench
+* ------------------------------------------------------------------------------
+* range.sp : calibration with the balance near both range ends
+* ------------------------------------------------------------------------------
+
+.include benches/channel_board.inc
+.include benches/sar_logic.inc
+
+* ==============================================================================
+* Stimulus
+* ==============================================================================
+* The offset fixture VBAL between the DAC and the amplifier input moves the
+* balance by 0.11 VDD, about 26 codes, so the search ends near code 6 in the
+* first enable and near code 58 in the second. EN timing is as in the
+* calibration testbench.
+.param ten1  = 1.499u
+.param ten2  = 12.501u
+.param toff  = 10.6u
+.param tstop = 22.6u
+
+VCLK  clk_src  0  pulse(0 {vdd} 0.499u 2n 2n 498n 1u)
+VGATE clk_gate 0  1
+RCLK  clk_src  clk  200
+VEN   en_src   0  pwl(0 0 {ten1 - 1n} 0 {ten1 + 1n} {vdd} {toff} {vdd} {toff + 2n} 0
++                      {ten2 - 1n} 0 {ten2 + 1n} {vdd})
+REN   en_src   en   200
+RSEL0 sel0  0  200
+RSEL1 sel1  0  200
+VBAL  inp  vp  pwl(0 {0.11 * vdd} 11.5u {0.11 * vdd} 11.6u {-0.11 * vdd})
+
+.options method=gear reltol=1e-3
+.tran 2n {tstop} uic
+
+.control
+save v(out) v(vp) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
+run
+meas tran vsup find v(vdd) at=1u > /dev/null
+let half = vsup / 2
+
+let worst_dc   = 0
+let worst_time = 0
+let worst_vp   = 0
+let worst_code = -1
+let all_in     = 1
+let found      = 0
+let t_en   = vector(2)
+let t_en[0] = 1.499e-6
+let t_en[1] = 12.501e-6
+let index = 0
+
+* ------------------------------------------------------------------------------
+* figures of each enable
+* ------------------------------------------------------------------------------
+repeat 2
+  let t_from = t_en[index]
+  let t_done = 0
+  meas tran t_done when v(done)=$&half rise=1 from=$&t_from > /dev/null
+  if t_done gt 0
+    let cal_us = (t_done - t_from) * 1e6
+    let t_a    = t_done + 0.40e-6
+    let t_dc   = t_done + 0.45e-6
+    let t_stb  = t_done - 0.505e-6
+    meas tran v_dc avg v(out) from=$&t_a to=$&t_dc > /dev/null
+    meas tran vp_dc find v(vp) at=$&t_dc > /dev/null
+    meas tran vp_stb find v(vp) at=$&t_stb > /dev/null
+    meas tran b5 find v(code5) at=$&t_dc > /dev/null
+    meas tran b4 find v(code4) at=$&t_dc > /dev/null
+    meas tran b3 find v(code3) at=$&t_dc > /dev/null
+    meas tran b2 find v(code2) at=$&t_dc > /dev/null
+    meas tran b1 find v(code1) at=$&t_dc > /dev/null
+    meas tran b0 find v(code0) at=$&t_dc > /dev/null
+    let code  = 32*(b5 gt half) + 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
+    let dc_mv = (v_dc - 0.625 * vsup) * 1000
+    let vp_mv = (vp_stb - vp_dc - (1 - (b0 gt half)) * vsup / 240) * 1000
+    echo "phase $&index: cal_time $&cal_us us, dc error $&dc_mv mV, code $&code, vp settling $&vp_mv mV"
+    if abs(dc_mv) ge abs(worst_dc)
+      let worst_dc   = dc_mv
+      let worst_code = code
+    end
+    if cal_us gt worst_time
+      let worst_time = cal_us
+    end
+    if abs(vp_mv) gt abs(worst_vp)
+      let worst_vp = vp_mv
+    end
+    if abs(dc_mv) gt 20
+      let all_in = 0
+    end
+    if index eq 0
+      let code_first = code
+    else
+      let code_second = code
+    end
+    let found = found + 1
+  else
+    echo "phase $&index: DONE never rose"
+    let all_in = 0
+  end
+  let index = index + 1
+end
+
+* ------------------------------------------------------------------------------
+* worse of the two ends
+* ------------------------------------------------------------------------------
+if found eq 2
+  echo "end_dc_error_mv = $&worst_dc"
+  echo "end_cal_time_us = $&worst_time"
+  echo "end_vp_settle_mv = $&worst_vp"
+  echo "code_low_end = $&code_first"
+  echo "code_high_end = $&code_second"
+end
+echo "end_in_window = $&all_in"
+.endc
+
+.end
