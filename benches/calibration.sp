@@ -29,7 +29,7 @@ RSEL0 sel0  0  200
 RSEL1 sel1  0  200
 VBAL  inp  vp  {vbal}
 
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .tran 2n {tstop} uic
 
 .control

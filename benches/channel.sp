@@ -32,7 +32,7 @@ RSEL1 sel1_src sel1  200
 * the channel joins vp and the amplifier input here
 RJOIN inp vp 1m
 
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .tran 2n {tstop} uic
 
 .control

@@ -10,10 +10,11 @@ laksense crosstalk testbench
 * Stimulus
 * ==============================================================================
 * Calibrate on channel 0, hold its first read with CLK stopped low at 11 us,
-* then step an aggressor by 200 mV through 2 pF onto the off pad SNS2.
+* then 2 us later step an aggressor by 200 mV through 2 pF onto the off pad
+* SNS2.
 .param ten   = 1.499u
-.param tstep = 12.0u
-.param tstop = 13.1u
+.param tstep = 13.0u
+.param tstop = 14.1u
 
 VCLKR clk_raw  0  pulse(0 {vdd} 0.499u 2n 2n 498n 1u)
 VGATE clk_gate 0  pwl(0 1 11.0u 1 11.001u 0)
@@ -29,7 +30,7 @@ VAGG  agg_src  0  pwl(0 0 {tstep} 0 {tstep + 5n} 0.2)
 RAGG  agg_src  agg  50
 CAGG  agg      sns2  2p
 
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .tran 2n {tstop} uic
 
 .control
@@ -40,9 +41,9 @@ let half = vsup / 2
 let t_done = 0
 meas tran t_done when v(done)=$&half rise=1 > /dev/null
 if t_done gt 0
-  meas tran v_before avg v(out) from=11.9e-6 to=12.0e-6 > /dev/null
-  meas tran v_after  avg v(out) from=12.9e-6 to=13.0e-6 > /dev/null
-  meas tran v_early  avg v(out) from=11.8e-6 to=11.9e-6 > /dev/null
+  meas tran v_before avg v(out) from=12.9e-6 to=13.0e-6 > /dev/null
+  meas tran v_after  avg v(out) from=13.9e-6 to=14.0e-6 > /dev/null
+  meas tran v_early  avg v(out) from=12.8e-6 to=12.9e-6 > /dev/null
   * subtract the hold's own drift over the same 1 us
   let drift = (v_before - v_early) * 10
   let xtalk = (v_after - v_before - drift) * 1000

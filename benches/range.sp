@@ -28,7 +28,7 @@ RSEL0 sel0  0  200
 RSEL1 sel1  0  200
 VBAL  inp  vp  pwl(0 {0.11 * vdd} 11.5u {0.11 * vdd} 11.6u {-0.11 * vdd})
 
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .tran 2n {tstop} uic
 
 .control

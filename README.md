@@ -36,22 +36,7 @@ and the tests that CI runs pass with
 
 The project needs the `signoff` command, which is installed on the design machines and is the project's sign-off. It runs every testbench at the four corners of the specification (tt; slow_cold and slow_hot at ss, 1.08 V, -40 C and 85 C; fast_hot at ff, 1.32 V, 85 C), runs the fixed-seed mismatch samples, and holds each figure to the locked limits in `signoff/laksense.limits.toml`. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints, with the reason for each row.
 
-## 5 Pins
-
-The channel has the pins in the following table.
-
-| Pin | Kind | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
-| SNS0..SNS3 | pad | Sensor inputs, each with junction-only ESD |
-| DRV | pad | Common-plate drive, with ESD |
-| OUT | analog out | Calibrated output, for 0.2 pF of wire and an ADC sampling capacitor of 2 pF behind 1 kOhm that connects in the reset phase |
-| CLK | in | 1 MHz clock from the microcontroller |
-| EN | in | Asynchronous enable, low is off |
-| SEL[1:0] | in | Channel select, registered at the CLK fall (50 ns setup and hold), ignored until DONE |
-| DONE | out | Calibration done |
-
-## 6 Files
+## 5 Files
 
 The repository is organised as in the following table.
 
@@ -61,6 +46,7 @@ The repository is organised as in the following table.
 | `benches/` | ngspice testbenches, one a figure group, and their shared board and logic includes |
 | `rtl/`, `tb/` | SAR logic, and its one-vector wrapper for d_cosim |
 | `model/` | gm/ID table generator |
+| `tools/` | Run-time report of a sign-off |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
-| `doc/` | Design review findings, design failures, gm/ID tables and block notes |
+| `doc/` | Datasheet, design review findings, design failures, gm/ID tables and block notes |
 | `tests/` | Tests of the project's own measurement code |

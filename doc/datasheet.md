@@ -1,0 +1,83 @@
+# laksense capacitive-sensor input channel
+
+## 1 Description
+
+laksense reads one of four off-chip capacitive sensors of about 2 pF into a voltage for the microcontroller's ADC. A read steps the sensors' common plate from VSS to VDD. The charge VDD·Cs flows through the selected pad into the 8 pF feedback capacitor Cf of a charge amplifier, whose output falls by VDD·Cs/Cf from its calibrated level of 5/8 VDD. One femtofarad moves the output by about 0.15 mV at 1.2 V.
+
+The output DC level is set at enable by a 6-bit successive-approximation search of the amplifier's non-inverting input over ±160 mV in steps of VDD/240. Each trial closes and then releases the reset switch before the comparator looks at the output, so the amplifier's offset and the reset injection are calibrated out. The circuit is the charge amplifier of the capacitive sensing front end in *Charge-Based Analog Circuits for Reconfigurable Smart Sensory Systems* (Peng, 2008), chapter 3, with the floating-gate adaptation of the DC level replaced by a reset switch and the SAR search.
+
+The channel runs from one supply of 1.08 to 1.32 V over -40 to 85 C on IHP SG13G2, with sg13_lv devices, rppd resistors and cap_cmim capacitors.
+
+## 2 Pins
+
+The channel has the pins in the following table.
+
+| Pin | Kind | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
+| SNS0..SNS3 | pad | Sensor inputs, each with junction-only ESD |
+| DRV | pad | Common-plate drive, with ESD |
+| OUT | analog out | Calibrated output |
+| CLK | in | 1 MHz clock |
+| EN | in | Asynchronous enable, low is off |
+| SEL[1:0] | in | Channel select |
+| DONE | out | Calibration done |
+
+## 3 Operation
+
+### 3.1 Off state
+
+With EN low the bias and the DAC string carry no current, the reset switch is closed, the plate is low, the DAC holds code 100000 and the comparator clock is stopped. The supply current is leakage only. EN low returns the channel to this state from any state.
+
+### 3.2 Calibration
+
+EN reaches the logic through a two-flop synchroniser clocked by CLK rising edges. The reset stays closed with code 100000 until the second CLK fall after the synchroniser's output rises, at least 2.5 us after EN, so the bias, the amplifier and the DAC have settled before the first trial. Each trial then takes one clock cycle, with the events in the following table.
+
+| Edge | Event |
+|---|---|
+| CLK fall | The reset opens and OUT settles for 500 ns with the trial code |
+| CLK rise | The comparator strobes and its latch holds the decision, then the reset closes after the non-overlap gap |
+| CLK high | The DAC receives the whole next trial code, with the new decision, while the amplifier settles in unity feedback |
+| CLK fall | The logic registers the decision without changing the DAC inputs, and the reset opens for the next trial |
+
+After the sixth decision the final code is applied with one more release, and DONE rises at that release, at most 9.5 us after EN. The plate stays low for one more cycle so that the DC level can be seen on OUT.
+
+### 3.3 Reads
+
+Each clock cycle after calibration is one read. The reset is closed while CLK is high and the plate is high while CLK is low, with a non-overlap gap at both edges. OUT is settled 400 ns after the plate edge and holds until CLK rises. Stopping CLK low holds a read. The comparator clock is stopped in reads.
+
+The microcontroller must keep to the timing rules in the following table.
+
+| Rule | Value |
+|---|---|
+| ADC acquisition start | In the reset phase, 50 ns or more after CLK rises |
+| ADC sampling instant | In the last 100 ns before CLK rises |
+| ADC sampling capacitor | 2 pF behind 1 kOhm, or less |
+| SEL setup and hold to the CLK fall | 50 ns |
+| OUT load besides the ADC | 0.2 pF |
+
+A new SEL is registered at a CLK fall once DONE is high. It reaches the mux only after the next reset phase has closed the reset, and it is followed by one cycle with the reset closed and the plate low, so the first read of the new channel starts two cycles after the fall that registered it.
+
+## 4 Characteristics
+
+RESULTS_DATASHEET
+
+## 5 Blocks
+
+Each block is one SPICE subcircuit in `blocks/`. The reasons for the sizes stand beside the devices, and the block notes in `doc/notes/` give the design and each block's own figures.
+
+| Block | Circuit |
+|---|---|
+| esd_pad | NMOS and PMOS with source and drain on the pad, gate and body on the rail, so only junctions face the pad |
+| mux4 | Per channel a T-switch of two transmission gates with its middle node held at vp while off, and a park pair to VSS whose middle node is pulled to VDD while the pad is selected |
+| drive | Inverter chain whose last stage drives the plate through a kit rppd resistor, for an edge of 50 to 70 ns that follows R across corners |
+| bias | Sum of a weak-inversion beta-multiplier current and a VGS/R current, weighted so that their process and temperature spreads cancel, with start-up |
+| chargeamp | Folded-cascode OTA with an NMOS pair and gain-boosted cascodes, Cf of 16 cap_cmim units, CMOS reset switch |
+| dac | String of 240 identical rppd units, two-level 64:1 transmission-gate tree, decoupled vp and tap |
+| comparator | StrongARM latch with an NMOS pair of 8 um² each, inverters and a NOR latch on its outputs |
+| phase | Non-overlap generator with MOS delays and a master-slave select register clocked by the reset |
+| dbuf | Two-inverter buffer for the logic pins |
+
+## 6 Limitations
+
+The SAR logic runs in Icarus Verilog through d_cosim and draws no supply current in simulation, so the supply current leaves the logic out. The layout is not drawn yet, so every figure comes from the schematic with estimated wire loads and junction areas. The noise figure is a .noise estimate with the reset open, because ngspice has no periodic noise analysis. The open items of the sign-off are listed in `signoff/pending`.
