@@ -102,7 +102,8 @@ The findings are listed in the following table.
      - costs DC margin
      - About 1.1 pF on vp and a tree resistance under 40 kOhm at slow_cold,
        so tau is near 95 ns; the DAC noise line becomes 100 uV.
-     - ``calibration.vp_settle_mv``; ``dac.vp_tau_ns``
+     - ``calibration.vp_settle_mv``; rows ``vp_settling`` and
+       ``tree_resistance``
    * - R10
      - Smaller numbers of the plan were wrong (DAC step, range, tap mismatch,
        sum lift from an unshaped edge, tail current needed at every corner,
@@ -132,22 +133,23 @@ The findings are listed in the following table.
      - costs transfer margin
      - The plate's last edge is set by a kit rppd resistor behind a strong
        driver.
-     - ``channel.drv_settle_pct`` and ``channel.sum_peak_v``;
-       ``drive`` testbench
+     - ``channel.drv_settle_pct`` and ``channel.sum_peak_v``; rows
+       ``plate_edge_rise`` and ``plate_edge_fall``
    * - R14
      - At slow_cold a small tree switch reaches 49 to 120 kOhm near 0.53 V,
        and comparator kickback moves the trip point by 2 to 5 mV.
      - wrong code near a range end
      - Tree switches are sized for both range ends at slow_cold, the tap is
        decoupled to match OUT, and kickback has a signed 3 mV line.
-     - ``calibration`` with the balance moved near both ends by an offset
-       fixture (``code_low_end``, ``code_high_end``)
+     - ``range`` testbench, the calibration with the balance moved near
+       both ends by an offset fixture (row ``range_ends`` at slow_cold,
+       ``code_low_end``, ``code_high_end``); ``comparator.kickback_mv``
    * - R15
      - With 10 pF on the tap, tap and vp were still 46 to 49 mV off at the
        first strobe.
      - costs the first decision
      - Tap and vp time constants stay under 250 ns.
-     - ``calibration`` at both EN phases; ``dac.tap_settle_ns``
+     - ``calibration`` at both EN phases; row ``tap_settling``
    * - R16
      - SEL changing at a CLK rise and taken at the same edge is a hold race.
      - wrong channel for one read

@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------------------
+# test_characteristics.py : datasheet table from sign-off row values
+# ------------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import characteristics  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, body):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + body)
+    return path
+
+
+def test_corners_land_in_their_columns(tmp_path):
+    path = write(tmp_path, "dc_level,slow_cold,6.9,mV,schematic\n"
+                           "dc_level,tt,3.2,mV,schematic\n"
+                           "droop,fast_hot,0.59,mV,schematic\n")
+    table = characteristics.read_values(path)
+    assert table["dc_level"]["tt"] == pytest.approx(3.2)
+    assert table["dc_level"]["slow_cold"] == pytest.approx(6.9)
+    assert "fast_hot" not in table["dc_level"]
+    text = characteristics.markdown(table)
+    assert "| dc_level | mV | 3.2 | 6.9 | - | - |" in text
+    assert "| droop | mV | - | - | - | 0.59 |" in text
+
+
+def test_signs_and_scale_are_kept(tmp_path):
+    path = write(tmp_path, "transfer,slow_hot,-0.37959,%,schematic\n"
+                           "transfer,tt,2.0e1,%,schematic\n")
+    table = characteristics.read_values(path)
+    assert table["transfer"]["slow_hot"] == pytest.approx(-0.37959)
+    assert table["transfer"]["tt"] == pytest.approx(20.0)
+
+
+def test_mismatch_samples_are_left_out(tmp_path):
+    path = write(tmp_path, "dc_level_mismatch,slow_cold sample 1,1,,schematic\n"
+                           "dc_level,tt,3.2,mV,schematic\n")
+    assert list(characteristics.read_values(path)) == ["dc_level"]
+
+
+def test_garbled_value_fails(tmp_path):
+    path = write(tmp_path, "dc_level,tt,three,mV,schematic\n")
+    with pytest.raises(ValueError):
+        characteristics.read_values(path)
+    path = write(tmp_path, "dc_level,tt,nan,mV,schematic\n")
+    with pytest.raises(ValueError):
+        characteristics.read_values(path)
+
+
+def test_missing_columns_or_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\ndc_level,3.2\n")
+    with pytest.raises(ValueError):
+        characteristics.read_values(path)
+    path = write(tmp_path, "")
+    with pytest.raises(ValueError):
+        characteristics.read_values(path)
+    assert characteristics.main([str(tmp_path / "absent.csv")]) == 2

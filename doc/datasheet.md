@@ -60,7 +60,50 @@ A new SEL is registered at a CLK fall once DONE is high. It reaches the mux only
 
 ## 4 Characteristics
 
-RESULTS_DATASHEET
+The figures in this section come from `signoff run signoff/laksense.toml` in the CI run of commit 40f31bb on 2026-12-20, on the schematic with estimated wire loads and junction areas. The table was written by `tools/characteristics.py` from that run's `spec/values.csv`. It lists every row at every corner at which it is judged, and a dash marks a corner at which the row is not judged. The rows from range_ends onwards are the plan's block limits, which the project holds besides the specification's.
+
+| Row | Unit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| dc_level | mV | 3.205 | 6.889 | 7.907 | 3.202 |
+| cal_time | us | 9.5 | 9.501 | 9.501 | 9.5 |
+| transfer | % | 0.3043 | 0.1537 | -0.3796 | -0.1787 |
+| noise | uV | 108.5 | 95.48 | 126.7 | 126.6 |
+| droop | mV | - | - | - | 0.5948 |
+| supply_current | uA | 64.49 | - | - | - |
+| function_tt |  | 1 | - | - | - |
+| function |  | 1 | 1 | 1 | 1 |
+| stability | % | 0.003 | 0.258 | 0.008 | 0.015 |
+| startup | us | 0.6651 | 0.6963 | 0.7769 | 0.5938 |
+| crosstalk | mV | 0.0048 | 0.0097 | 0.0125 | 0.0006 |
+| range_ends |  | - | 1 | - | - |
+| vp_settling | ns | 143.5 | 170.5 | 171.4 | 120.6 |
+| tap_settling | ns | 175.8 | 206.4 | 209.8 | 148.1 |
+| tree_resistance | kOhm | 3.974 | 18.76 | 8.905 | 2.314 |
+| decision_time | ns | 1.257 | 1.681 | 2.017 | 1.088 |
+| reset_gap | ns | 16.97 | 20.51 | 29.67 | 15.7 |
+| plate_gap | ns | 16.37 | 19.24 | 28.48 | 15.3 |
+| select_in_reset |  | 0 | 0 | 0 | 0 |
+| plate_edge_rise | ns | 59.35 | 64.94 | 66.45 | 53.78 |
+| plate_edge_fall | ns | 58.98 | 64.37 | 65.88 | 53.83 |
+| path_resistance | kOhm | 1.011 | 2.954 | 1.976 | 0.5679 |
+| read_transfer | % | 0.01448 | 0.1725 | -0.4086 | -0.2444 |
+
+In the same run, all 20 fixed-seed mismatch samples at slow_cold calibrated to within 20 mV of 5/8 VDD (dc_level_mismatch, mean 1.0), and the comparator offset over 20 samples at slow_cold had a sigma of 2.46 mV. The longest single testbench run took 214 s (calibration at slow_cold), and the 89 runs took 104 core-minutes.
+
+The limits of the rows are given in the following table.
+
+| Row | Limit | Row | Limit |
+|---|---|---|---|
+| dc_level | ±20 mV | range_ends | 1 |
+| cal_time | at most 10 us | vp_settling, tap_settling | at most 250 ns |
+| transfer | ±5 % | tree_resistance | at most 40 kOhm |
+| noise | at most 300 uV | decision_time | at most 10 ns |
+| droop | ±2 mV | reset_gap, plate_gap | 10 to 50 ns |
+| supply_current | at most 70 uA | select_in_reset | 0 |
+| function_tt, function | 1 | plate_edge_rise, plate_edge_fall | 50 to 70 ns |
+| stability | at most 5 % | path_resistance | at most 5 kOhm |
+| startup | at most 2 us | read_transfer | ±2 % |
+| crosstalk (stretch) | ±0.5 mV | comparator_offset (sigma) | at most 3.5 mV |
 
 ## 5 Blocks
 

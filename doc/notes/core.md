@@ -35,7 +35,7 @@ Each step is OUT 400 ns after the plate's 50% crossing minus OUT at its 2% cross
 
 ## 4 Performance
 
-The figures in the following table were printed by the startup, stability, noise and read testbenches. Open-loop gain at 0.35 V and 0.75 V out comes from a development run with the same loads, in which a series source moved the output while the inputs stayed at 5/8 VDD.
+The figures in the following table were printed by the startup, stability, noise and read testbenches in `signoff sim` runs at each corner, on the schematic, when the blocks were last changed. The datasheet's CI run repeats the rows among them. Open-loop gain at 0.35 V and 0.75 V out comes from a development run with the same loads, in which a series source moved the output while the inputs stayed at 5/8 VDD.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -60,6 +60,6 @@ After a supply ramp of 100 us with EN high, the tail current is already within 2
 
 The tail current is 16.9 uA at slow_hot, 0.9 uA above the lower bound of 16 uA, and no mismatch samples have been run on the startup testbench.
 
-The channel testbench reads OUT at the plate's 2% crossing through a time passed on with `$&`, which keeps six significant digits (0.1 ns at 18 us). OUT moves at about 32 mV/ns at that point because the plate is still rising by about 0.1 V/ns, so each step carries up to ±1.6 mV and the transfer error several percent. At tt the channel testbench printed transfer errors of +0.26% and -5.9%, while the steps taken at the exact crossings from the waveform of an identical development run (-332.0, -302.1 and -302.1 mV) give +0.16% and +0.20%. Reading OUT in the same measure as the crossing (`find v(out) when v(drvpad)=...`) avoids this, as the read testbench does. The same run drew 64.5 uA from the supply and printed a droop of +0.42 mV, of which 0.29 mV comes within the first microsecond as vp recovers.
+In the channel, part of the droop comes within the first microsecond of a held read as vp recovers from the input pair's gate charge (0.29 mV of +0.42 mV at tt in a `signoff sim` channel run).
 
 The startup testbench reads the tail current through the tail device by its schematic name, which must be revisited once the charge amplifier is drawn.

@@ -23,7 +23,7 @@ The blocks have the ports in the following table. The phase block takes the two 
 
 ## 3 Results
 
-All figures are from the schematic with kit junction areas and estimated wire loads, one testbench run at each corner.
+All figures are from `signoff sim` runs of the block testbenches, on the schematic with kit junction areas and estimated wire loads, one run at each corner.
 
 The drive testbench loads the plate pad with its esd_pad and 9.5 pF and drives the input through 1 kOhm. Its figures are given in the following table.
 

@@ -26,7 +26,7 @@ The footer (10u/0.13u) drops about 0.2 mV, which moves the tap by about 0.1 mV.
 
 ### 1.3 Performance
 
-The testbench (benches/dac.sp) drives en and the codes from sources with 100 ps edges behind 2 kOhm and loads vp with 50 fF and tap with 20 fF. The tree resistance is the largest over all 64 codes, from a static sweep with a small probe current into vp. The time constants are the single-pole equivalents of the 1% settling time of vp after the worst full-scale step and of the 1 mV settling time of the tap after en. They include the slow mode that vp and tap share through the string. The figures at each corner are given in the following table.
+The figures below come from `signoff sim` runs of the testbench at each corner, on the schematic. The testbench (benches/dac.sp) drives en and the codes from sources with 100 ps edges behind 2 kOhm and loads vp with 50 fF and tap with 20 fF. The tree resistance is the largest over all 64 codes, from a static sweep with a small probe current into vp. The time constants are the single-pole equivalents of the 1% settling time of vp after the worst full-scale step and of the 1 mV settling time of the tap after en. They include the slow mode that vp and tap share through the string. The figures at each corner are given in the following table.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ The input pair is 8u/1u each (8 um2). The kit's mismatch model (delvto_mm 3.9 mV
 
 ### 2.3 Performance
 
-The testbench (benches/comparator.sp) feeds inp through 5 kOhm and inn through 70 kOhm, each with 1 pF, and clocks at 1 MHz through a bench inverter. The trip point is found by bisection to 0.015 mV, once with these source impedances and once with 10 Ohm sources. The second gives offset_mv and the difference gives kickback_mv, the signed trip shift from kickback. The decision time is taken from clk rising to q at VDD/2 with 1 mV of overdrive from the trip point, for both polarities, the worse one printed. The figures at each corner are given in the following table.
+The figures below come from `signoff sim` runs at each corner, and with `--samples 20` at slow_cold, on the schematic. The testbench (benches/comparator.sp) feeds inp through 5 kOhm and inn through 70 kOhm, each with 1 pF, and clocks at 1 MHz through a bench inverter. The trip point is found by bisection to 0.015 mV, once with these source impedances and once with 10 Ohm sources. The second gives offset_mv and the difference gives kickback_mv, the signed trip shift from kickback. The decision time is taken from clk rising to q at VDD/2 with 1 mV of overdrive from the trip point, for both polarities, the worse one printed. The figures at each corner are given in the following table.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
