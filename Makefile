@@ -10,7 +10,7 @@ RTL     := rtl/laksense_sar.sv
 COSIM   := tb/laksense_sar_cosim.sv
 VVP     := build/rtl/laksense_sar.vvp
 
-.PHONY: all rtl channel test signoff gmid leakage clean
+.PHONY: all rtl channel test signoff gmid leakage figures clean
 
 all: rtl
 
@@ -39,6 +39,14 @@ signoff: rtl
 
 gmid:
 	$(PYTHON) model/gmid.py --out doc/gmid
+
+figures: rtl
+	signoff sim $(CONFIG) channel --corner tt --out build/signoff/figures_tt
+	signoff sim $(CONFIG) channel --corner slow_cold --samples 0 --out build/signoff/figures_slow_cold
+	$(PYTHON) tools/plot_channel.py build/signoff/figures_tt/spec/channel/tt/channel_waves.txt \
+	    doc/figures/channel_tt.png --title "Channel at tt: calibration, reads of 2.2, 2.0 and 2.0 pF, held read"
+	$(PYTHON) tools/plot_channel.py build/signoff/figures_slow_cold/spec/channel/slow_cold/channel_waves.txt \
+	    doc/figures/channel_slow_cold.png --title "Channel at slow_cold: calibration, reads of 2.2, 2.0 and 2.0 pF, held read"
 
 # ==============================================================================
 # Tests

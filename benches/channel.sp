@@ -179,6 +179,9 @@ if reads eq 3
   echo "droop_mv = $&droop"
 end
 echo "function_ok = $&ok"
+
+* waveforms for the datasheet's figures
+wrdata channel_waves.txt v(out) v(vp) v(drvpad) v(done)
 .endc
 
 .end

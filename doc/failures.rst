@@ -7,7 +7,9 @@ laksense design failures
 
 Each failure met while the channel was designed is kept here with its cause
 and its fix, so that the same mistake is recognised when it comes back. Each
-entry names the block or testbench where it was seen.
+entry names the block or testbench where it was seen. The figures come from
+the development runs in which the failures were seen, ``signoff sim`` of the
+block or channel testbench at the corner named, on the schematic.
 
 2 Analog blocks
 ===============

@@ -46,7 +46,7 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, the IHP SG13G2 k
 
 and the tests that CI runs pass with
 
-    python3 -m pip install numpy scipy pytest && make test
+    python3 -m pip install numpy scipy pytest matplotlib && make test
 
 `.ci/run` installs the Python packages, builds the logic for d_cosim, runs `make test`, and then runs `signoff run signoff/laksense.toml` over every corner.
 

@@ -105,6 +105,16 @@ The limits of the rows are given in the following table.
 | startup | at most 2 us | read_transfer | ±2 % |
 | crosstalk (stretch) | ±0.5 mV | comparator_offset (sigma) | at most 3.5 mV |
 
+### 4.1 Waveforms
+
+The following figures show one run of the channel testbench at tt and at slow_cold, made by `make figures` (the `signoff sim` channel runs at those corners on the schematic, plotted by `tools/plot_channel.py`). EN rises at 1.5 us. The trials run from 4 to 10 us, and DONE rises with the final code at 10 us. The reads of the 2.2 pF sensor at 12 us and of the 2.0 pF sensors at 15 and 18 us each follow a channel change, and CLK stops low in the last read, which holds for 10 us.
+
+![Channel at tt](figures/channel_tt.png)
+
+![Channel at slow_cold](figures/channel_slow_cold.png)
+
+The short dips of OUT at each CLK rise come from the ADC's discharged 2 pF capacitor, which connects 50 ns after the rise while the reset is closed. After a channel change the newly selected pad joins the sum node while the plate is still falling, so OUT dips to about -0.1 V in that reset phase and recovers within the reset-only cycle that follows.
+
 ## 5 Blocks
 
 Each block is one SPICE subcircuit in `blocks/`. The reasons for the sizes stand beside the devices, and the block notes in `doc/notes/` give the design and each block's own figures.
