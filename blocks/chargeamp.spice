@@ -107,8 +107,6 @@ XC14  sum  out  cap_cmim  w=18.24u  l=18.24u
 XC15  sum  out  cap_cmim  w=18.24u  l=18.24u
 XC16  sum  out  cap_cmim  w=18.24u  l=18.24u
 
-* bottom plates to substrate, estimated
-CBP   out   VSS   40f
 
 * ==============================================================================
 * Off state
