@@ -5,12 +5,17 @@
 PYTHON  ?= python3
 CONFIG  := signoff/laksense.toml
 CORNER  ?= tt
+JOBS    ?= 4
+
+# shortest bench of each block, then the whole channel
+CROSSED_BENCHES := stability boost headroom read noise startup dac comparator drive mux phase leakage \
+                   calibration channel
 
 RTL     := rtl/laksense_sar.sv
 COSIM   := tb/laksense_sar_cosim.sv
 VVP     := build/rtl/laksense_sar.vvp
 
-.PHONY: all rtl channel test signoff gmid leakage figures clean
+.PHONY: all rtl channel test signoff gmid leakage figures crossed layout layout-figure clean
 
 all: rtl
 
@@ -37,6 +42,9 @@ leakage:
 signoff: rtl
 	signoff run $(CONFIG)
 
+crossed: rtl
+	$(PYTHON) tools/crossed.py $(CROSSED_BENCHES) -j $(JOBS)
+
 gmid:
 	$(PYTHON) model/gmid.py --out doc/gmid
 
@@ -47,6 +55,17 @@ figures: rtl
 	    doc/figures/channel_tt.png --title "Channel at tt: calibration, reads of 2.2, 2.0 and 2.0 pF, held read"
 	$(PYTHON) tools/plot_channel.py build/signoff/figures_slow_cold/spec/channel/slow_cold/channel_waves.txt \
 	    doc/figures/channel_slow_cold.png --title "Channel at slow_cold: calibration, reads of 2.2, 2.0 and 2.0 pF, held read"
+
+# ==============================================================================
+# Layout
+# ==============================================================================
+
+layout:
+	$(PYTHON) layout/chargeamp.py --out build/layout/chargeamp.gds
+
+layout-figure: layout
+	$(PYTHON) tools/plot_layout.py build/layout/chargeamp.gds doc/figures/chargeamp_layout.png \
+	    --title "Charge amplifier as drawn (chargeamp)"
 
 # ==============================================================================
 # Tests

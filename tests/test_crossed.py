@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# test_crossed.py : crossed-corner table from signoff sim's row lines
+# ------------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import crossed  # noqa: E402
+
+OUTPUT = """\
+stability ss_hv_cold: c0=0.82579, overshoot_pct=0.001
+row stability, met on the schematic: 0.001 % (at most 5) at ss_hv_cold
+row function, met on the schematic: 1 (at least 1) at ss_hv_cold
+row transfer, missed on the schematic: -5.7 % (from -5 to 5) at ss_hv_cold
+row absent, not measured: 1 of 1 runs gave no value: at ss_hv_cold, no line was printed
+Not a sign-off. Schematic of bias, chargeamp; runs in build/crossed/spec
+"""
+
+
+def test_rows_parsed_with_and_without_unit():
+    rows = {entry["row"]: entry for entry in crossed.parse_rows(OUTPUT)}
+    assert rows["stability"]["status"] == "met"
+    assert rows["stability"]["unit"] == "%"
+    assert float(rows["stability"]["value"]) == pytest.approx(0.001)
+    assert rows["function"]["unit"] == ""
+    assert rows["function"]["limit"] == "at least 1"
+    assert rows["transfer"]["status"] == "missed"
+    assert float(rows["transfer"]["value"]) == pytest.approx(-5.7)
+    assert rows["absent"]["status"] == "not measured"
+
+
+def test_garbled_row_line_fails():
+    with pytest.raises(ValueError):
+        crossed.parse_rows("row stability, met on the schematic: 0.001 % at most 5\n")
+
+
+def test_value_that_is_no_number_fails():
+    with pytest.raises(ValueError):
+        crossed.parse_rows("row stability, met on the schematic: abc % (at most 5) at tt\n")
+
+
+def test_output_without_rows_fails():
+    with pytest.raises(ValueError):
+        crossed.parse_rows("stability tt: overshoot_pct=0.001\n")
+
+
+def test_row_judged_at_another_corner_fails():
+    rows = crossed.parse_rows(OUTPUT)
+    with pytest.raises(ValueError):
+        crossed.judge(rows, {}, "ff_lv_hot")
+
+
+def test_rows_bound_elsewhere_are_informative_and_left_out_of_the_summary():
+    rows = crossed.judge(crossed.parse_rows(OUTPUT), {"transfer": ["tt"]}, "ss_hv_cold")
+    status = {entry["row"]: entry["status"] for entry in rows}
+    assert status["transfer"].startswith("missed, informative")
+    assert status["stability"] == "met"
+    text = crossed.markdown([("ss_hv_cold", rows)], "python3 tools/crossed.py stability", "today")
+    summary = text.split("## 3 Summary")[1]
+    assert "transfer at ss_hv_cold" not in summary
+    assert "absent at ss_hv_cold" in summary
+
+
+def test_missed_binding_row_is_in_the_summary():
+    rows = crossed.judge(crossed.parse_rows(OUTPUT), {}, "ss_hv_cold")
+    summary = crossed.markdown([("ss_hv_cold", rows)], "cmd", "today").split("## 3 Summary")[1]
+    assert "transfer at ss_hv_cold" in summary
+    assert "stability at ss_hv_cold" not in summary
+
+
+def test_every_crossing_in_the_generated_configuration(tmp_path):
+    text = crossed.write_config(tmp_path).read_text()
+    assert text.count("[[corner]]") == len(crossed.CROSSINGS) == 10
+    assert 'include = "signoff/laksense.toml"' in text
