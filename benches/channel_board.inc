@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* channel_board.inc : channel with sensors, board, ADC load and supply
+* channel_board.inc : sensors, board, ADC load and supply
 * ------------------------------------------------------------------------------
 
 * ==============================================================================
@@ -16,7 +16,7 @@ BTS   tsense  0  V=temper
 * Off-chip MEMS sensors are plain capacitors, so they keep their value at
 * every corner while the kit's Cf moves.
 CS0   drvpad  sns0  2.0p
-CS1   drvpad  sns1  2.2p
+CS1   drvpad  sns1  2.0p
 CS2   drvpad  sns2  2.0p
 CS3   drvpad  sns3  2.0p
 CTR0  sns0    0     0.1p
@@ -30,8 +30,8 @@ CPLT  drvpad  0     0.5p
 * ==============================================================================
 * Acquisition starts 50 ns after each CLK rise, once the reset has closed,
 * with a discharged 2 pF capacitor behind 1 kOhm, and ends 30 ns before the
-* next rise. While
-* clk_gate holds CLK low the capacitor stays on OUT, as in a held read.
+* next rise. While clk_gate holds CLK low the capacitor stays on OUT, as in a
+* held read.
 CWIRE  out     0      0.2p
 SACQ   out     adc_in  acq  0  adc_switch
 RADC   adc_in  adc_c   1k
@@ -42,12 +42,3 @@ VDIS   dis_raw 0  pulse(0 1 1.475u 1n 1n 20n 1u)
 BACQ   acq     0  V = max(v(acq_raw), 1 - v(clk_gate))
 BDIS   dis     0  V = v(dis_raw) * v(clk_gate)
 .model adc_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
-
-* ==============================================================================
-* Channel
-* ==============================================================================
-XCH  sns0 sns1 sns2 sns3 drvpad out vp inp clk en sel0 sel1 done
-+    clk_i en_i sel0_i sel1_i cmp
-+    code5 code4 code3 code2 code1 code0 rst_req drv_req sel0_req sel1_req strobe done_req
-+    VDD 0  channel
-.include blocks/channel.spice

@@ -28,6 +28,18 @@ VREFN  refn  0     {0.625 * vdd}
 RINN   refn  inn   70k
 CINN   inn   0     1p
 
+* OUT network of the channel at a strobe, switched in by the first pass. The
+* amplifier output is a high impedance within a decision, so OUT carries its
+* wire and ADC lead (0.26 pF) and Cf in series with the sum node, whose 2.4 pF
+* of sensor and pad sits behind the 3 kOhm mux path (slow_cold). The tap keeps
+* its string resistance and the 0.97 pF of the first cut, the larger imbalance.
+CFB    inp   sumx  1f
+CSUMX  sumx  0     0.12p
+RMUX   sumx  padx  3k
+CPADX  padx  0     2.4p
+RSUMX  sumx  refp  1g
+RPADX  padx  refp  1g
+
 * ==============================================================================
 * Clock
 * ==============================================================================
@@ -50,14 +62,25 @@ let tq_zero = -1
 * ==============================================================================
 * Trip point by bisection, one strobe a run
 * ==============================================================================
-* The first pass keeps the source impedances, the second replaces them by
-* 10 Ohm, so the second gives the offset and the difference the kickback
-* shift. Runs stop at 25 ns with a 25 ps step limit, because near the trip
-* point the latch hangs metastable and longer steps stopped ngspice there.
+* The first pass has the channel's OUT and tap networks, the second the bench
+* source impedances, and the third 10 Ohm sources. The third gives the offset
+* and the differences the kickback shifts. Runs stop at 25 ns with a 25 ps
+* step limit, because near the trip point the latch hangs metastable and
+* longer steps stopped ngspice there.
 save q vdd
+alter rinp resistance = 1meg
+alter cinp capacitance = 0.26p
+alter cfb capacitance = 8p
+alter cinn capacitance = 0.97p
 let pass = 0
-while pass < 2
+while pass < 3
   if pass = 1
+    alter rinp resistance = 5k
+    alter cinp capacitance = 1p
+    alter cfb capacitance = 1f
+    alter cinn capacitance = 1p
+  end
+  if pass = 2
     alter rinp resistance = 10
     alter rinn resistance = 10
   end
@@ -79,8 +102,12 @@ while pass < 2
     let count = count + 1
   end
   if pass = 0
+    let trip_loop = (low + high) / 2
+  end
+  if pass = 1
     let trip_real = (low + high) / 2
-  else
+  end
+  if pass = 2
     let trip_stiff = (low + high) / 2
   end
   let pass = pass + 1
@@ -116,6 +143,7 @@ meas tran inn_dip     min v(inn) from=2.01u to=2.2u
 * ==============================================================================
 let offset_mv   = 1000 * trip_stiff
 let kickback_mv = 1000 * (trip_real - trip_stiff)
+let loop_kickback_mv = 1000 * (trip_loop - trip_stiff)
 let iavg_ua     = -1e6 * i_cycle
 let idle_na     = -1e9 * i_idle
 let one_ns      = 1e9 * (tq_one - strobe_one)
@@ -131,6 +159,9 @@ end
 if abs(trip_real) < 0.99 * span & abs(trip_stiff) < 0.99 * span
   echo "offset_mv = $&offset_mv"
   echo "kickback_mv = $&kickback_mv"
+end
+if abs(trip_loop) < 0.99 * span & abs(trip_stiff) < 0.99 * span
+  echo "loop_kickback_mv = $&loop_kickback_mv"
 end
 echo "kick_inp_mv = $&kick_inp_mv"
 echo "kick_inn_mv = $&kick_inn_mv"

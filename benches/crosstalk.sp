@@ -7,6 +7,15 @@ laksense crosstalk testbench
 .include benches/sar_logic.inc
 
 * ==============================================================================
+* Channel
+* ==============================================================================
+XCH  sns0 sns1 sns2 sns3 drvpad out clk en sel0 sel1 done
++    clk_i en_i sel0_i sel1_i cmp
++    code5 code4 code3 code2 code1 code0 rst_req drv_req sel0_req sel1_req strobe done_req
++    VDD 0  channel
+.include blocks/channel.spice
+
+* ==============================================================================
 * Stimulus
 * ==============================================================================
 * Calibrate on channel 0, hold its first read with CLK stopped low at 11 us,
@@ -24,13 +33,12 @@ VEN   en_src   0  pwl(0 0 {ten} 0 {ten + 2n} {vdd})
 REN   en_src   en   200
 RSEL0 sel0  0  200
 RSEL1 sel1  0  200
-RJOIN inp vp 1m
 
 VAGG  agg_src  0  pwl(0 0 {tstep} 0 {tstep + 5n} 0.2)
 RAGG  agg_src  agg  50
 CAGG  agg      sns2  2p
 
-.options method=trap reltol=1e-3
+.options method=gear reltol=1e-3
 .tran 2n {tstop} uic
 
 .control

@@ -14,7 +14,15 @@ XDAC   c5 c4 c3 c2 c1 c0 en vp tap vdd 0  dac
 * Loads
 * ==============================================================================
 CVP    vp   0  50f    $ OTA input gate
-CTAP   tap  0  20f    $ comparator input
+
+* The comparator is the tap's load. One strobe at 20 ns settles its output
+* latch, which an operating point leaves metastable and drawing current.
+VOUT   outs  0  {0.625 * vdd}
+ROUT   outs  out  5k
+VSTB   stb   0  pulse(0 {vdd} 20n 100p 100p 20n 1)
+RSTB   stb   clk  1k
+XCMP   out  tap  clk  q  vdd  0  comparator
+CQ     q    0  5f
 
 * Tree resistance probe, 5 MOhm from VDD in the code sweep and open in the
 * transient. A plain current source into vp made the sweep ten times slower.
@@ -82,7 +90,7 @@ save vp tap vdd
 save xdac.s118 xdac.s119 xdac.s120 xdac.s121 xdac.s122 xdac.s123 xdac.s124 xdac.s125 xdac.s126
 save xdac.s127 xdac.s128 xdac.s129 xdac.s130 xdac.s131 xdac.s132 xdac.s133 xdac.s134 xdac.s135
 save xdac.s136 xdac.s137 xdac.s138 xdac.s139 xdac.s140 xdac.s141 xdac.s142 xdac.s143 xdac.s144
-save xdac.s145 xdac.s146 xdac.s147 xdac.s148 xdac.s149 xdac.s151 xdac.s152 xdac.s153 xdac.s154
+save xdac.s145 xdac.s146 xdac.s147 xdac.s148 xdac.s149 xdac.s150 xdac.s151 xdac.s152 xdac.s153 xdac.s154
 save xdac.s155 xdac.s156 xdac.s157 xdac.s158 xdac.s159 xdac.s160 xdac.s161 xdac.s162 xdac.s163
 save xdac.s164 xdac.s165 xdac.s166 xdac.s167 xdac.s168 xdac.s169 xdac.s170 xdac.s171 xdac.s172
 save xdac.s173 xdac.s174 xdac.s175 xdac.s176 xdac.s177 xdac.s178 xdac.s179 xdac.s180 xdac.s181
@@ -91,11 +99,7 @@ dc vcode 0 63 1
 option reltol=1e-4
 while code < 64
   let node = 118 + code
-  if node = 150
-    let vnode = v(tap)[code]
-  else
-    let vnode = v(xdac.s$&node)[code]
-  end
+  let vnode = v(xdac.s$&node)[code]
   let iprobe = (v(vdd)[code] - v(vp)[code]) / 5meg
   let rtree = (v(vp)[code] - vnode) / iprobe
   if rtree > rmax
@@ -109,7 +113,7 @@ let vhigh = v(vdd)[0]
 * Enable and code steps
 * ==============================================================================
 delete all
-save vp tap i(vsup)
+save vp tap xdac.s150 i(vsup)
 tran 10n 9u
 
 * tap after enable
@@ -120,12 +124,12 @@ meas tran t_tap      when v(tap)=tap_band cross=last from=0.3u to=2.95u
 * vp at the end of each code
 meas tran vp_mid     find v(vp) at=2.95u
 meas tran vp_zero    find v(vp) at=4.45u
-meas tran tap_zero   find v(tap) at=4.45u
+meas tran mid_zero   find v(xdac.s150) at=4.45u
 meas tran vp_full    find v(vp) at=5.95u
-meas tran tap_full   find v(tap) at=5.95u
+meas tran mid_full   find v(xdac.s150) at=5.95u
 meas tran vp_31      find v(vp) at=7.45u
 meas tran vp_32      find v(vp) at=8.95u
-meas tran tap_32     find v(tap) at=8.95u
+meas tran mid_32     find v(xdac.s150) at=8.95u
 
 * 1 percent points of the three large steps
 let level_zero = vp_zero + 0.01 * (vp_mid - vp_zero)
@@ -146,10 +150,12 @@ meas tran i_off      avg i(vsup) from=0.1u to=0.29u
 * include the slow mode that vp and tap share through the string, which a
 * 63 percent point would miss.
 let step_mv        = 1000 * (vp_full - vp_zero) / 63
-let vp_low_mv      = 1000 * (vp_zero - tap_zero)
-let vp_high_mv     = 1000 * (vp_full - tap_full)
-let vp_mid_mv      = 1000 * (vp_32 - tap_32)
-let tap_error_mv   = 1000 * (tap_end - 0.625 * vhigh)
+* vp is taken from string node 150 (5/8 VDD), and the tap from its own ideal
+* level half a unit higher
+let vp_low_mv      = 1000 * (vp_zero - mid_zero)
+let vp_high_mv     = 1000 * (vp_full - mid_full)
+let vp_mid_mv      = 1000 * (vp_32 - mid_32)
+let tap_error_mv   = 1000 * (tap_end - 150.5 / 240 * vhigh)
 let tap_settle_ns  = 1e9 * (t_tap - 0.3u)
 let tap_tau_ns     = tap_settle_ns / ln((vhigh - tap_end) / 1m)
 let settle_zero    = t_zero - 3.0u

@@ -36,7 +36,7 @@ ITA2   0  sns2  0
 ITA3   0  sns3  0
 
 * select lines through 1 kOhm
-VSA0   sa0    0      0
+VSA0   sa0    0      dc 0  pwl(0 0  0.1u 0  0.1001u {vdd})
 VSA1   sa1    0      0
 VENA   ea     0      {vdd}
 RSA0   sa0    sela0  1k
@@ -96,6 +96,31 @@ let okx = (sum1max ge sum1min) & (sum3max ge sum3min)
 set xtalk = "$&xtalk"
 set okx = "$&okx"
 
+* join time of a newly selected channel, select 0 to 1 at 0.1 us
+delete all
+save v(sela0) v(xmuxa.son1) v(xmuxa.soff1) v(vdd)
+tran 1n 1u
+let vj = v(vdd)[0]
+let v_half = vj / 2
+let v_high = vj * 0.9
+let v_low = vj * 0.1
+let t_sel = -1
+let t_son = -1
+let t_soff = -1
+meas tran t_sel when v(sela0)=$&v_half rise=1 > /dev/null
+meas tran t_son when v(xmuxa.son1)=$&v_high rise=1 > /dev/null
+meas tran t_soff when v(xmuxa.soff1)=$&v_low fall=1 > /dev/null
+let join = t_son
+if t_soff gt join
+  let join = t_soff
+end
+let join_ns = (join - t_sel) * 1e9
+set okj = 0
+if (t_sel gt 0) & (t_son gt 0) & (t_soff gt 0)
+  set okj = 1
+end
+set join_ns = "$&join_ns"
+
 * select each channel in turn
 delete all
 save v(vdd) v(sum) v(sns0) v(sns1) v(sns2) v(sns3) i(vsum)
@@ -153,6 +178,9 @@ end
 
 if $okx = 1
   echo "xtalk_uv = $xtalk"
+end
+if $okj = 1
+  echo "join_ns = $join_ns"
 end
 if $connected = 1
   echo "ron_kohm = $ron"

@@ -1,12 +1,29 @@
 * ------------------------------------------------------------------------------
 * channel.spice : laksense channel top level with wire loads
 * ------------------------------------------------------------------------------
-* The SAR logic runs outside this subcircuit. The ports from clk_i onwards are
-* its interface: the buffered pins and the comparator output that it reads,
-* and the requests that it drives into the blocks' own input gates. inp is the
-* charge amplifier's non-inverting input, joined to vp by the level above, so a
-* testbench can place an offset fixture between the two.
-.subckt channel sns0 sns1 sns2 sns3 drvpad out vp inp clk en sel0 sel1 done
+* The SAR logic runs outside these subcircuits. The ports from clk_i onwards
+* are its interface: the buffered pins and the comparator output that it reads,
+* and the requests that it drives into the blocks' own input gates.
+
+* ==============================================================================
+* Top level
+* ==============================================================================
+.subckt channel sns0 sns1 sns2 sns3 drvpad out clk en sel0 sel1 done
++ clk_i en_i sel0_i sel1_i cmp
++ code5 code4 code3 code2 code1 code0 rst_req drv_req sel0_req sel1_req strobe done_req
++ VDD VSS
+XCORE sns0 sns1 sns2 sns3 drvpad out vp vp clk en sel0 sel1 done
++ clk_i en_i sel0_i sel1_i cmp
++ code5 code4 code3 code2 code1 code0 rst_req drv_req sel0_req sel1_req strobe done_req
++ VDD VSS  channel_core
+.ends channel
+
+* ==============================================================================
+* Core
+* ==============================================================================
+* inp is the charge amplifier's non-inverting input. The top level joins it
+* to vp, and only a testbench places an offset fixture between the two.
+.subckt channel_core sns0 sns1 sns2 sns3 drvpad out vp inp clk en sel0 sel1 done
 + clk_i en_i sel0_i sel1_i cmp
 + code5 code4 code3 code2 code1 code0 rst_req drv_req sel0_req sel1_req strobe done_req
 + VDD VSS
@@ -66,4 +83,4 @@ CWSTB   strobe  VSS  20f
 CWCMP   cmp     VSS  10f
 CWEN    en_i    VSS  60f
 
-.ends channel
+.ends channel_core

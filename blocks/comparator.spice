@@ -12,6 +12,19 @@ XB2N   clk_i   clk_b   VSS     VSS  sg13_lv_nmos  w=2u    l=0.13u        $ drive
 XB2P   clk_i   clk_b   VDD     VDD  sg13_lv_pmos  w=4u    l=0.13u
 
 * ==============================================================================
+* Input isolation
+* ==============================================================================
+* Each gate sits on its own 0.5 pF behind 50 kOhm, so the kick of a strobe is
+* taken by two equal local capacitors. Within a decision OUT shows only about
+* 0.4 pF (its sensor is behind the mux resistance) against 0.97 pF on the tap,
+* and without the isolation the trip lay 5 to 10 mV above the tap (calibration
+* testbench at slow_cold, schematic).
+XRIP   gp      inp     VSS  rppd          w=0.5u  l=96u   b=0    $ 50 kOhm at 260 Ohm/sq, 25 ns with XCIP
+XRIN   gn      inn     VSS  rppd          w=0.5u  l=96u   b=0
+XCIP   gp      VSS     cap_cmim           w=18.24u  l=18.24u     $ 0.5 pF unit of Cf, 30 fC kick gives 60 mV of common mode
+XCIN   gn      VSS     cap_cmim           w=18.24u  l=18.24u
+
+* ==============================================================================
 * Latch
 * ==============================================================================
 
@@ -19,8 +32,8 @@ XB2P   clk_i   clk_b   VDD     VDD  sg13_lv_pmos  w=4u    l=0.13u
 XM0    tail    clk_i   VSS     VSS  sg13_lv_nmos  w=1u    l=0.5u         $ about 96 uA at slow_cold with the pair balanced
 
 * input pair
-XM1    x_p     inp     tail    VSS  sg13_lv_nmos  w=8u    l=1u     ng=2  $ gm/ID 11 at L 1u (gm/ID table, slow_cold): 48 uA at 6 uA/um
-XM2    x_n     inn     tail    VSS  sg13_lv_nmos  w=8u    l=1u     ng=2  $ 8 um2 each, pair sigma 1.95 mV (kit delvto_mm 3.9 mV um)
+XM1    x_p     gp      tail    VSS  sg13_lv_nmos  w=8u    l=1u     ng=2  $ gm/ID 11 at L 1u (gm/ID table, slow_cold): 48 uA at 6 uA/um
+XM2    x_n     gn      tail    VSS  sg13_lv_nmos  w=8u    l=1u     ng=2  $ 8 um2 each, pair sigma 1.95 mV (kit delvto_mm 3.9 mV um)
 
 * cross-coupled pair
 XM3    o_p     o_n     x_p     VSS  sg13_lv_nmos  w=2u    l=0.5u         $ 1 um2, small share of the offset

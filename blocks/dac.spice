@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* dac.spice : 6-bit rppd string DAC around the 5/8 VDD tap
+* dac.spice : 6-bit rppd string DAC around 5/8 VDD
 * ------------------------------------------------------------------------------
 .subckt dac code5 code4 code3 code2 code1 code0 en vp tap VDD VSS
 
@@ -371,8 +371,16 @@ XR145  s146 s145 VSS  rppd  w=1u  l=4.6u  b=0
 XR146  s147 s146 VSS  rppd  w=1u  l=4.6u  b=0
 XR147  s148 s147 VSS  rppd  w=1u  l=4.6u  b=0
 XR148  s149 s148 VSS  rppd  w=1u  l=4.6u  b=0
-XR149  tap  s149 VSS  rppd  w=1u  l=4.6u  b=0
-XR150  s151 tap  VSS  rppd  w=1u  l=4.6u  b=0
+XR149  s150 s149 VSS  rppd  w=1u  l=4.6u  b=0
+
+* The comparator reference tap sits half a unit above node 150 (5/8 VDD), so
+* the residue that the search leaves is centred on 5/8 VDD. Two pairs of units
+* in parallel keep the unit geometry and the string total.
+XR150A tap  s150 VSS  rppd  w=1u  l=4.6u  b=0
+XR150B tap  s150 VSS  rppd  w=1u  l=4.6u  b=0
+XR150C s151 tap  VSS  rppd  w=1u  l=4.6u  b=0
+XR150D s151 tap  VSS  rppd  w=1u  l=4.6u  b=0
+
 XR151  s152 s151 VSS  rppd  w=1u  l=4.6u  b=0
 XR152  s153 s152 VSS  rppd  w=1u  l=4.6u  b=0
 XR153  s154 s153 VSS  rppd  w=1u  l=4.6u  b=0
@@ -544,8 +552,8 @@ XS37N    s149       fine7      group3     VSS  sg13_lv_nmos  w=1.5u  l=0.5u
 XS37P    s149       fine7_b    group3     VDD  sg13_lv_pmos  w=2u    l=0.13u
 
 * group 4
-XS40N    tap        fine0      group4     VSS  sg13_lv_nmos  w=1.5u  l=0.5u
-XS40P    tap        fine0_b    group4     VDD  sg13_lv_pmos  w=2u    l=0.13u
+XS40N    s150       fine0      group4     VSS  sg13_lv_nmos  w=1.5u  l=0.5u
+XS40P    s150       fine0_b    group4     VDD  sg13_lv_pmos  w=2u    l=0.13u
 XS41N    s151       fine1      group4     VSS  sg13_lv_nmos  w=1.5u  l=0.5u
 XS41P    s151       fine1_b    group4     VDD  sg13_lv_pmos  w=2u    l=0.13u
 XS42N    s152       fine2      group4     VSS  sg13_lv_nmos  w=1.5u  l=0.5u
@@ -637,6 +645,6 @@ XG7P     group7     coarse7_b  vp         VDD  sg13_lv_pmos  w=6u    l=0.13u
 * Decoupling
 * ==============================================================================
 XCVP   vp   VSS  cap_cmim  w=25u  l=25u   $ 0.94 pF, about 1.1 pF on vp with the tree and OTA gate
-XCTAP  tap  VSS  cap_cmim  w=25u  l=25u   $ 0.94 pF, near the fast load on OUT
+XCTAP  tap  VSS  cap_cmim  w=18.24u  l=18.24u  $ 0.5 pF, with the comparator's own 0.5 pF behind 50 kOhm keeps the tap time constant under 250 ns
 
 .ends dac

@@ -28,8 +28,23 @@ def test_corners_land_in_their_columns(tmp_path):
     assert table["dc_level"]["slow_cold"] == pytest.approx(6.9)
     assert "fast_hot" not in table["dc_level"]
     text = characteristics.markdown(table)
-    assert "| dc_level | mV | 3.2 | 6.9 | - | - |" in text
-    assert "| droop | mV | - | - | - | 0.59 |" in text
+    assert "| dc_level | mV | 3.2 | 6.9 | - | - | schematic |" in text
+    assert "| droop | mV | - | - | - | 0.59 | schematic |" in text
+
+
+def test_extracted_figures_are_marked(tmp_path):
+    path = write(tmp_path, "transfer,tt,0.3,%,layout\n"
+                           "transfer,slow_cold,0.1,%,layout\n"
+                           "tap_settling,tt,176,ns,schematic\n")
+    text = characteristics.markdown(characteristics.read_values(path))
+    assert "| transfer | % | 0.3 | 0.1 | - | - | extracted |" in text
+    assert "| tap_settling | ns | 176 | - | - | - | schematic |" in text
+
+
+def test_unknown_netlist_fails(tmp_path):
+    path = write(tmp_path, "transfer,tt,0.3,%,model\n")
+    with pytest.raises(ValueError):
+        characteristics.read_values(path)
 
 
 def test_signs_and_scale_are_kept(tmp_path):

@@ -4,7 +4,8 @@
 # ------------------------------------------------------------------------------
 """Turn signoff's spec/values.csv into a Markdown table, one row a figure
 and one column a corner, for the datasheet's characteristics. A dash marks a
-corner at which the row is not judged."""
+corner at which the row is not judged, and the last column says whether the
+figure was simulated with a drawn block extracted or on the schematic."""
 
 import argparse
 import csv
@@ -13,6 +14,7 @@ import sys
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 FIELDS = {"row", "where", "value", "unit", "netlist"}
+NETLISTS = {"layout": "extracted", "schematic": "schematic"}
 
 
 def read_values(path):
@@ -36,8 +38,12 @@ def read_values(path):
                 raise ValueError(f"{path}:{line}: value {record['value']!r} is not a number")
             if not math.isfinite(value):
                 raise ValueError(f"{path}:{line}: value {record['value']!r} is not finite")
-            entry = table.setdefault(record["row"], {"unit": record["unit"], "netlist": record["netlist"]})
+            netlist = record["netlist"].strip()
+            if netlist not in NETLISTS:
+                raise ValueError(f"{path}:{line}: netlist {netlist!r} is neither layout nor schematic")
+            entry = table.setdefault(record["row"], {"unit": record["unit"], "netlists": set()})
             entry[where] = value
+            entry["netlists"].add(NETLISTS[netlist])
     if not table:
         raise ValueError(f"{path}: no corner values")
     return table
@@ -50,11 +56,12 @@ def number(value):
 
 
 def markdown(table):
-    lines = ["| Row | Unit | " + " | ".join(CORNERS) + " |",
-             "|---|---|" + "---|" * len(CORNERS)]
+    lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | Netlist |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row, entry in table.items():
         cells = [number(entry.get(corner)) for corner in CORNERS]
-        lines.append(f"| {row} | {entry['unit']} | " + " | ".join(cells) + " |")
+        netlist = " and ".join(sorted(entry["netlists"]))
+        lines.append(f"| {row} | {entry['unit']} | " + " | ".join(cells) + f" | {netlist} |")
     return "\n".join(lines)
 
 
