@@ -15,7 +15,7 @@ RTL     := rtl/laksense_sar.sv
 COSIM   := tb/laksense_sar_cosim.sv
 VVP     := build/rtl/laksense_sar.vvp
 
-.PHONY: all rtl channel test signoff gmid leakage figures crossed layout layout-figure clean
+.PHONY: all rtl channel test signoff gmid leakage figures crossed layout extract layout-figure clean
 
 all: rtl
 
@@ -33,22 +33,22 @@ $(VVP): $(RTL) $(COSIM)
 # Runs
 # ==============================================================================
 
-channel: rtl
+channel: rtl extract
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
-leakage:
+leakage: extract
 	signoff sim $(CONFIG) leakage --corner fast_hot
 
-signoff: rtl
+signoff: rtl extract
 	signoff run $(CONFIG)
 
-crossed: rtl
+crossed: rtl extract
 	$(PYTHON) tools/crossed.py $(CROSSED_BENCHES) -j $(JOBS)
 
 gmid:
 	$(PYTHON) model/gmid.py --out doc/gmid
 
-figures: rtl
+figures: rtl extract
 	signoff sim $(CONFIG) channel --corner tt --out build/signoff/figures_tt
 	signoff sim $(CONFIG) channel --corner slow_cold --samples 0 --out build/signoff/figures_slow_cold
 	$(PYTHON) tools/plot_channel.py build/signoff/figures_tt/spec/channel/tt/channel_waves.txt \
@@ -62,6 +62,10 @@ figures: rtl
 
 layout:
 	$(PYTHON) layout/chargeamp.py --out build/layout/chargeamp.gds
+
+extract: layout
+	signoff extract signoff/chargeamp.toml chargeamp
+	$(PYTHON) tools/merge_units.py build/extracted/chargeamp.spice build/extracted/chargeamp_merged.spice
 
 layout-figure: layout
 	$(PYTHON) tools/plot_layout.py build/layout/chargeamp.gds doc/figures/chargeamp_layout.png \

@@ -66,10 +66,7 @@ let ok   = 1
 * ------------------------------------------------------------------------------
 * capacitances at this corner
 * ------------------------------------------------------------------------------
-let cf = 0
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let cf = cf + @c.xch.xcore.xamp.xc{$unit}.c1[capacitance]
-end
+let cf = 16 * @c.xcfref.c1[capacitance]
 let cs0  = @cs0[capacitance]
 let cs1  = @cs1[capacitance]
 let cs2  = @cs2[capacitance]

@@ -26,6 +26,13 @@ CTR3  sns3    0     0.1p
 CPLT  drvpad  0     0.5p
 
 * ==============================================================================
+* Cf reference
+* ==============================================================================
+* One unit of Cf on its own, both plates grounded, gives the kit's Cf at this
+* corner. The extracted amplifier's units are renumbered and can't be probed.
+XCFREF  0  0  cap_cmim  w=18.24u  l=18.24u
+
+* ==============================================================================
 * Microcontroller ADC
 * ==============================================================================
 * Acquisition starts 50 ns after each CLK rise, once the reset has closed,

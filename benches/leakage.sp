@@ -9,7 +9,9 @@ laksense sum-node leakage testbench
 * PSP gives terminal currents into the device for NMOS and out of it for
 * PMOS, so PMOS currents are taken with the other sign below. The device
 * lines are an account of where the current goes; the ammeter totals are the
-* measured figures.
+* measured figures. The amplifier's devices are renumbered in its extracted
+* netlist, so its share (reset switch and input gate) is the ammeter total at
+* its port alone.
 
 * ==============================================================================
 * Supplies and held nodes
@@ -40,14 +42,14 @@ XMUX   sns0 sns1 sns2 sns3 sum_mux vp sel0 sel1 en VDD 0  mux4
 XAMP   vp sum_amp out rst rstb ibn en VDD 0                 chargeamp
 XBIAS  en ibn VDD 0                                         bias
 
+* one unit of Cf, for Cf at this corner
+XCFREF 0 0 cap_cmim w=18.24u l=18.24u
+
 .control
 op
 
 * total into sum and droop it gives over 10 us on this corner's Cf
-let cf = 0
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let cf = cf + @c.xamp.xc{$unit}.c1[capacitance]
-end
+let cf = 16 * @c.xcfref.c1[capacitance]
 let total = -(i(VAMUX) + i(VAAMP)) * 1e12
 let droop = total * 1e-12 * 10e-6 / cf * 1000
 echo "leak_total_pa = $&total"
@@ -79,14 +81,6 @@ echo "leak_sum_switch_selected_pa = $&selected"
 echo "leak_sum_switches_off_pa = $&off"
 
 * reset switch and amplifier input
-let rn = -@n.xamp.xmr1.nsg13_lv_nmos[ide] * 1e12
-let rp = @n.xamp.xmr2.nsg13_lv_pmos[ide] * 1e12
-let gate = -@n.xamp.xm2.nsg13_lv_nmos[ige] * 1e12
-let reset = rn + rp
-echo "leak_reset_nmos_pa = $&rn"
-echo "leak_reset_pmos_pa = $&rp"
-echo "leak_reset_pa = $&reset"
-echo "leak_ota_gate_pa = $&gate"
 let amp = -i(VAAMP) * 1e12
 echo "leak_amp_port_pa = $&amp"
 .endc

@@ -79,7 +79,11 @@ def transistors(lines):
 # ==============================================================================
 
 def read_show(text):
-    """{(instance path, element): {parameter: value}} from `show` tables."""
+    """{(instance path, element): {parameter: value}} from `show` tables.
+
+    Only tables of the kit's low-voltage MOS are read; other devices, such as
+    rppd resistors, list these parameters as unknown.
+    """
     devices = {}
     names = None
     for line in text.splitlines():
@@ -91,6 +95,9 @@ def read_show(text):
             names = []
             continue
         if words[0] == "model" and names is not None:
+            if not all(":sg13g2_lv" in word for word in words[1:]):
+                names = None
+                continue
             for word in words[1:]:
                 path = word.split(":")[0].split(".")
                 if ":" not in word or len(path) < 2:
@@ -160,6 +167,9 @@ def main(argv=None):
     parser.add_argument("--devices", default="", help="schematic devices checked, comma-separated patterns")
     parser.add_argument("--skip", default="", help="schematic devices left out, comma-separated patterns")
     parser.add_argument("--tail", default="", help="schematic device whose current is printed")
+    parser.add_argument("--tail-in", default="", help="instances whose tail current is printed (default: the checked ones)")
+    parser.add_argument("--ratio", default="", help="NAME=DEVICE/DEVICE@INSTANCE, a ratio of two currents")
+    parser.add_argument("--require-line", default="", help="text the run log must hold, or no figure is printed")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
 
@@ -167,7 +177,10 @@ def main(argv=None):
     try:
         schematic = transistors(subckt_lines(pathlib.Path(args.schematic).read_text(), args.cell))
         extracted = transistors(subckt_lines((folder / "cells.spice").read_text(), args.cell))
-        shown = read_show((folder / "run.log").read_text())
+        log = (folder / "run.log").read_text()
+        if args.require_line and args.require_line not in log:
+            raise ValueError(f"the run log lacks {args.require_line!r}")
+        shown = read_show(log)
         devices = [pattern for pattern in args.devices.split(",") if pattern]
         skip = [pattern for pattern in args.skip.split(",") if pattern]
         least = None
@@ -178,9 +191,20 @@ def main(argv=None):
             print(f"margin_{label}_mv = {margin * 1000:.2f}")
             if least is None or margin < least[0]:
                 least = (margin, device, instance)
-            if args.tail:
+        if args.tail:
+            for instance in (args.tail_in or args.instances).split(","):
+                label = instance[1:] if instance.startswith("x") else instance
                 tail = current(schematic, extracted, shown, instance, args.tail)
                 print(f"itail_{label}_ua = {tail * 1e6:.3f}")
+        if args.ratio:
+            match = re.fullmatch(r"(\w+)=(\w+)/(\w+)@(\w+)", args.ratio)
+            if not match:
+                raise ValueError(f"unreadable --ratio {args.ratio!r}")
+            name, upper, lower, instance = match.groups()
+            denominator = current(schematic, extracted, shown, instance, lower)
+            if denominator <= 0:
+                raise ValueError(f"no current in {lower} of {instance}")
+            print(f"{name} = {current(schematic, extracted, shown, instance, upper) / denominator:.4f}")
     except (OSError, ValueError, KeyError) as error:
         print(f"margins: {error}", file=sys.stderr)
         return 2

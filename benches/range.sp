@@ -73,10 +73,7 @@ let vsup = 0
 meas tran vsup max v(vdd) > /dev/null
 let half = vsup / 2
 
-let cf = 0
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let cf = cf + @c.xch.xcore.xamp.xc{$unit}.c1[capacitance]
-end
+let cf = 16 * @c.xcfref.c1[capacitance]
 let cadd  = @cadd[capacitance]
 let ideal = -vsup / cf
 

@@ -79,6 +79,9 @@ RADB   adcinb   adcb    1k
 CADB   adcb     0       2p
 SDIB   adcb     0       dis  0  adc_switch
 
+* one unit of Cf, for Cf at this corner
+XCFREF  0  0  cap_cmim  w=18.24u  l=18.24u
+
 .options method=gear reltol=1e-4
 
 .control
@@ -87,33 +90,43 @@ tran 1n 6.2u 0 2n
 
 let vsup = v(vdd)[0]
 let half = vsup / 2
-let low  = 0.02 * vsup
 
 * ------------------------------------------------------------------------------
 * feedback capacitance
 * ------------------------------------------------------------------------------
-let cfa = 0
-let cfb = 0
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let cfa = cfa + @c.xa.xc{$unit}.c1[capacitance]
-  let cfb = cfb + @c.xb.xc{$unit}.c1[capacitance]
-end
+* The kit's Cf at this corner, from one unit on its own, because the
+* extracted amplifier's units are renumbered and can't be probed.
+let cfa = 16 * @c.xcfref.c1[capacitance]
+let cfb = cfa
 let cf_pf = cfa * 1e12
 
 * ------------------------------------------------------------------------------
-* OUT at the 2% crossing, 400 ns and 3 us after the 50% crossing
+* OUT before the plate edge, 400 ns and 3 us after its 50% crossing
 * ------------------------------------------------------------------------------
-* OUT is read at the 2% crossing inside the same measure. It moves by several
-* mV/ns there, and a time passed on through $& keeps six digits only.
+* The starting value is averaged over the 10 ns before the plate leaves VSS,
+* where OUT is flat. At the 2% crossing OUT already moves by several mV/ns,
+* and the time step would decide part of the step.
 let ok  = 1
 let ea  = 0
 let eb  = 0
+let sa  = 0
+let sb  = 0
 let va0 = 0
 let vb0 = 0
+let tiny = 0.002 * vsup
 meas tran ea when v(platea)=$&half rise=1 from=2.8u > /dev/null
 meas tran eb when v(plateb)=$&half rise=1 from=2.8u > /dev/null
-meas tran va0 find v(outa) when v(platea)=$&low rise=1 from=2.8u > /dev/null
-meas tran vb0 find v(outb) when v(plateb)=$&low rise=1 from=2.8u > /dev/null
+meas tran sa when v(platea)=$&tiny rise=1 from=2.8u > /dev/null
+meas tran sb when v(plateb)=$&tiny rise=1 from=2.8u > /dev/null
+if sa < 2.9u | sb < 2.9u
+  let ok = 0
+  let sa = 3.05u
+  let sb = 3.05u
+end
+let sa0 = sa - 10n
+let sb0 = sb - 10n
+meas tran va0 avg v(outa) from=$&sa0 to=$&sa > /dev/null
+meas tran vb0 avg v(outb) from=$&sb0 to=$&sb > /dev/null
 if ea < 3u | eb < 3u | va0 < 0.1 | vb0 < 0.1
   let ok = 0
   let ea = 3.07u

@@ -156,3 +156,152 @@ The findings are listed in the following table.
      - SEL is registered at CLK fall with 50 ns setup and hold, and reaches the
        mux at the next reset phase.
      - ``channel`` testbench moves SEL at three points of the cycle
+
+3 Review of the first cut
+=========================
+
+The landed first cut was reviewed in the same way, by reading every block
+netlist, testbench and document and by running variants of the testbenches.
+Every locked row was met at the four corners, so the findings are margins,
+coverage and faults that those rows did not see. They are listed in the
+following table with the change made and the testbench or row that now covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The channel ended at code 32 or 33, 3.2 to 7.9 mV above 5/8 VDD
+       (2.5 to 10.7 mV over the 20 samples), so the comparator in the loop
+       tripped about 8 mV above the tap. During the 1 to 2 ns decision OUT
+       presents about 0.4 pF (the sensor sits behind the mux), the tap about
+       0.97 pF, so OUT dipped 35 mV and the tap 16 mV at the strobe.
+     - costs half the DC window under mismatch
+     - Each comparator input is isolated by 50 kOhm of rppd and 0.5 pF of
+       cap_cmim, which moves the trip by under 0.015 mV. The comparator
+       reference is taken half a string unit above the tap node, so the
+       residue of the search is centred on 5/8 VDD.
+     - ``calibration`` prints OUT minus tap at each strobe; rows
+       ``dc_level_centred`` (within 5 mV at every corner) and
+       ``dc_level_spread`` (within 12 mV over 20 samples at slow_cold);
+       ``comparator.loop_kickback_mv`` with the channel's OUT and tap
+       networks
+   * - R18
+     - Operating points at slow_cold and fast_hot left the folding sources
+       5 to 11 mV above VDSAT, the PMOS booster's tail in triode, the NMOS
+       cascode with 34 mV across it and the bottom mirror 4 to 19 mV above
+       VDSAT.
+     - fragile gain and booster bias
+     - The amplifier was re-biased (shorter folding sources and cascodes at
+       low VDSAT, replica cascode bias, long booster diodes, a plain diode
+       bottom mirror whose booster holds b2 at a replica level).
+     - ``headroom`` testbench, row ``headroom_margin`` (at least 50 mV at
+       every corner, at 5/8 VDD and at the end of a 3 pF read); it reads the
+       margins by device signature, so it runs on the extracted amplifier
+   * - R19
+     - The tail came from an uncascoded mirror and fell to 15.98 uA at the
+       bottom code at slow_cold; the folding sources carried 0.994 times the
+       tail at the top code, and the ratio's mismatch sigma was about 4.5 %.
+     - read settling and transfer at range ends and under mismatch
+     - Longer tail mirror at 35:4 of ibn; the folding current is mirrored
+       through a cascode whose gate is inp, so the ratio holds over the DAC
+       range; larger mirror devices for matching.
+     - rows ``tail_low`` and ``tail_high`` (16 to 24 uA at both range ends,
+       every corner); row ``read_transfer_mismatch`` (20 samples at
+       slow_cold)
+   * - R20
+     - The two gain-boost loops are feedback amplifiers whose stability was
+       not shown, and the stability testbench left the ADC attached (2.78 %
+       overshoot at slow_cold with it detached, 0.26 % printed).
+     - hidden ringing or oscillation
+     - A 37.5 fF cap_cmim on the NMOS booster output; the testbench now takes
+       the worst of the loaded, unloaded, reset-open and read-sized cases.
+     - ``boost`` testbench, row ``boost_phase_margin`` (at least 45 degrees);
+       ``stability.overshoot_pct`` as the worst of every case; the drawn
+       amplifier's own configuration holds the same overshoot row on the
+       extracted netlist
+   * - R21
+     - The start-up testbench ramped the supply over 100 us and clipped a
+       negative settling time to 0, so that half of the row could not fail.
+     - row half that cannot fail
+     - The supply is also ramped in 1 us, the settling time is printed
+       unclipped, and the slow ramp stays as a second case.
+     - ``startup.settle_us``, the worst of enable, fast ramp and slow ramp
+   * - R22
+     - The supply current leaves out the logic, which runs in d_cosim.
+     - incomplete figure on the thinnest row
+     - Not done in this revision. The logic at transistor level comes with
+       the synthesised SAR.
+     - open; ``channel.idd_ua`` still leaves the logic out
+   * - R23
+     - inp and vp were joined only in the testbenches, through a 0 V source
+       or a 1 mOhm resistor, so the IP's top level left the amplifier input
+       open.
+     - incomplete IP netlist
+     - ``channel`` joins inp to vp, and the rest of the top level is
+       ``channel_core``. The range testbench's offset source sits in a
+       testbench-only wrapper of ``channel_core``.
+     - every channel testbench on the joined top level
+   * - R24
+     - Reads near the range ends were not checked, where the path
+       resistance rises to about 35 kOhm at slow_cold and the tail is lowest.
+     - transfer near the ends of the DAC range
+     - The range testbench also reads with and without 0.2 pF at both ends.
+     - row ``range_end_transfer`` at slow_cold (within 5 %)
+   * - R25
+     - EN times, read starts and the supply current window were typed twice,
+       and ``cs_step_pf`` echoed a testbench constant.
+     - silent errors after a stimulus change
+     - Every time is measured from the waveforms, and the step is read from
+       the testbench's own capacitors.
+     - ``channel`` and ``calibration`` testbenches
+   * - R26
+     - The leakage testbench was cited as coverage but no row used it, and
+       comments carried figures from runs they did not name.
+     - coverage that claims more than was run
+     - Row on the total sum-node leakage against the droop budget; stale
+       figures dropped or given their runs.
+     - row ``sum_leakage`` at fast_hot (within 1.44 nA)
+   * - R27
+     - The transfer differenced reads on two channels, so a gain difference
+       d between channels showed as about 10 d, and every read was 0.5 to
+       1.4 % larger than -VDD Cs/Cf.
+     - fragile row; channel matching and read gain not shown
+     - The transfer is also taken on one pad from two sensor values (a
+       testbench switch adds 0.2 pF between reads), the gain difference
+       between channels is a figure of its own, and the locked row takes the
+       worse transfer. Most of the excess read gain came from the starting
+       value taken on OUT's slope (R28); with a flat start the shares are
+       0.999 to 1.005.
+     - ``channel.transfer_error_pct`` (worse of both),
+       ``channel.gain_difference_pct``
+   * - R28
+     - Each read's starting value was taken at the plate's 2 % crossing,
+       where OUT already moves 20 to 30 mV/ns, so the time step decided 6 to
+       12 % of the 0.2 pF step.
+     - row decided by integration
+     - The start is averaged over the 10 ns before the plate driver
+       switches.
+     - ``channel`` testbench; a test deck of two equal reads
+       (``tests/cases/equal_reads.sp``), a recorded run
+   * - R29
+     - Trapezoidal integration stopped with 'timestep too small' at a crossed
+       corner and on other mismatch seeds.
+     - rows that fail on the simulator
+     - Every channel, calibration, range and crosstalk deck uses gear with
+       reltol 1e-3.
+     - the crossed-corner runs (``make crossed``) and the calibration at
+       slow_cold with a second seed set
+   * - R30
+     - After a channel change the new pad, parked at 0 V, joined the sum
+       node at once and OUT fell to -0.34 V at fast_hot.
+     - stress on the user's pin, substrate injection
+     - The sum-side switches of a channel turn on over 146 to 241 ns, so the
+       new pad is charged at a rate that the amplifier supplies.
+     - row ``out_min`` (at least -0.1 V at every corner)

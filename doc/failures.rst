@@ -154,3 +154,152 @@ following table.
        minutes.
      - One DC sweep over the codes, with a probe current that is switched off
        during the transient.
+
+4 Second revision
+=================
+
+The failures met while the first cut was given margin, made to run at crossed
+corners and drawn are listed in the following table. Unless an entry names
+another run, its figures come from ``signoff sim`` of the testbench named, at
+the corner named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Where
+     - Failure and cause
+     - Fix
+   * - comparator in the loop
+     - The trip point sat 5.2 to 9.6 mV above the tap (calibration, slow_cold).
+       During the 1 to 2 ns decision OUT presents only about 0.4 pF, because
+       the sensor sits behind the mux, against 0.97 pF on the tap, so OUT
+       dipped 35 mV at the strobe and the tap 16 mV.
+     - 50 kOhm of rppd and 0.5 pF of cap_cmim at each comparator input, which
+       moves the trip by under 0.015 mV.
+   * - dac
+     - The search leaves OUT between zero and one step below its trip point,
+       so a centred comparator gives a DC error of minus half a step on
+       average.
+     - The comparator reference is taken half a string unit above node 150,
+       built from two pairs of parallel units so that the string total is
+       kept.
+   * - dac
+     - With the comparator's input network on it, the tap time constant
+       reached 252 to 256 ns at the slow corners (limit 250 ns).
+     - Tap decoupling cut from 0.94 to 0.5 pF (221 ns).
+   * - mux4
+     - OUT fell to -0.15 V at fast_hot after a channel change (-0.34 V with
+       trapezoidal integration), because the newly selected pad, parked at
+       0 V, joined the sum node at once.
+     - The sum-side gates of a channel turn on over 146 to 241 ns, so the
+       pad is charged at a rate that the amplifier supplies.
+   * - chargeamp
+     - A cascode on the diode side of the bottom mirror (XM7) was in triode at
+       tt, slow_hot and fast_hot. VGS of XM9 is below the two VDSAT and their
+       margins for any size that leaves room for the read.
+     - XM7 removed and XM9 a plain diode. The NMOS boost loop holds b2 at the
+       replica level q2.
+   * - chargeamp
+     - After the first resize the folding ratio was 0.985 at slow_cold,
+       because XM3 and XM4 sat within 10 mV of VDSAT and lost current against
+       the diode XMB2.
+     - A longer replica XMB5 raises their VSD, which mends both the margin
+       and the ratio.
+   * - chargeamp
+     - The folding current was fixed while the tail moved by about 6 % over
+       the DAC range.
+     - The folding current is mirrored from ibn through a cascode XMBC whose
+       gate is inp, so it tracks the tail.
+   * - chargeamp
+     - Overshoot of 5.5 % at slow_cold with the reset closed and the ADC
+       detached, from a wide XM6 at L 0.5 um and a slow PMOS boost loop.
+     - Shorter cascodes, a smaller mirror and faster boost loads give 1.84 %.
+   * - chargeamp
+     - The NMOS boost loop had 46 to 48 degrees of phase margin, because the
+       gate-source capacitance of XM8 couples b2 back into g8.
+     - 37.5 fF of cap_cmim at g8 gives 67 to 70 degrees.
+   * - chargeamp
+     - The PMOS boost amplifier's tail XMH0 was 20 mV into triode at
+       slow_cold, because the followers put lf too high.
+     - Followers of 0.3/3 um and a boost pair of 3/1 um give 53 mV of margin.
+   * - chargeamp
+     - The booster diode loads were only 17 to 26 mV above VDSAT at fast_hot
+       once the boost tails were halved, because a weak-inversion diode loses
+       margin as its current falls.
+     - Boost tails kept near 0.4 uA with loads of 0.3/4 um.
+   * - chargeamp
+     - Reweighting the bias's two currents (1:8 and 3:6) to flatten the tail
+       moved slow_cold and slow_hot in opposite directions.
+     - The 2:7 weighting was kept.
+   * - chargeamp
+     - The output side cannot keep 50 mV above VDSAT at the end of a 3 pF
+       read at tt, slow_hot and fast_hot. XM8 over XM10 needs about
+       2 (4.3 kT/q + 50 mV), 0.32 V at 27 C and 0.37 V at 85 C, while OUT
+       ends that read at 0.27 to 0.31 V. Three attempts were run (headroom
+       testbench): a diode-side cascode XM7 with XM8 at 6/1 um (triode at
+       three corners); XM8 at 16/0.5 um over a plain diode mirror of 8/1 um
+       (-33.3, -65.0 and -137.2 mV at tt, slow_hot and fast_hot, schematic;
+       -29.8 mV at tt extracted); and the same three times wider, deeper in
+       weak inversion (-31.5, -63.0 and -124.5 mV, schematic, which also cut
+       the margin at 5/8 VDD to 0.4 mV at fast_hot). A 2.2 pF read ends at
+       0.40 to 0.42 V, where the margin holds.
+     - None within this output stage. The row ``headroom_read_end`` stays
+       open with its best figures.
+   * - chargeamp layout
+     - At a track pitch of 0.6 um the boost nodes carried 60 to 70 fF of
+       wiring, and the light-load overshoot at slow_cold rose from 2.6 % to
+       7.1 % with the reset closed and 9.3 % with it open (extracted, first
+       amplifier).
+     - Tracks at 1.2 um, with the boost devices first in their rows and
+       their tracks nearest the rows.
+   * - chargeamp layout
+     - Turning every other unit round put the drains of XM3 and XM4 side by
+       side, 30.7 fF from f1 to f2.
+     - A unit is turned round only where its neighbour then faces the same
+       net or a supply (3.6 fF).
+   * - chargeamp layout
+     - 46 LU.a latch-up errors once the rows grew.
+     - A tie strip on both sides of every row.
+   * - chargeamp layout
+     - The dummy capacitors' top plates floated in LVS, because their
+       TopMetal1 tab started outside the plate.
+     - The tab overlaps the plate.
+   * - chargeamp layout
+     - Single-track port spines failed M4.d (minimum area) and their pin
+       shapes stuck out (Pin.f).
+     - A 1 um minimum spine with the label inside it.
+   * - chargeamp layout
+     - XMB8's gate was open in LVS. At w = 0.25 um the PCell shifts its gate,
+       which left the drawn gate extension 25 nm short.
+     - Every unit is placed from the PCell's own measured outline.
+   * - testbenches
+     - With the drawn amplifier in the models configuration, every testbench
+       that named an amplifier device (Cf units, tail current, device
+       margins) stopped with "no such device", because extraction renumbers
+       the devices.
+     - Cf is taken from one reference unit in the testbench. Margins and
+       currents are read from a device listing by benches/margins.py, which
+       finds each schematic device by its nets. Start-up settles on the
+       supply currents of the bias and the amplifier.
+   * - channel testbench
+     - Transfer of -7.97 % at fast_hot with trapezoidal integration, because
+       the read's start was taken at the plate's 2 % crossing, on OUT's slope.
+     - The start is averaged over the 10 ns before the plate edge.
+   * - channel testbench
+     - The first read after a reset-only cycle is 0.14 mV (0.46 % of the
+       0.2 pF step) off the later reads, so reads of different histories
+       mixed in the transfer.
+     - Each compared pair of reads has the same history.
+   * - channel testbenches
+     - A step limit of 10 ns gave a wrong trial decision at slow_cold (code
+       48, 73.8 mV of DC error).
+     - The 2 ns step limit is kept.
+   * - dac testbench
+     - The supply current read 26 to 90 uA, because the comparator load's
+       latch sat metastable with a static clock.
+     - One strobe at 20 ns.
+   * - boost testbench
+     - With g6 held, the PMOS loop's return ratio read -0.12 at 180 degrees,
+       because that boost amplifier also senses f1, which the main loop moves.
+     - The testbench holds lf2 instead.

@@ -142,3 +142,30 @@ def test_main_fails_without_run_log(tmp_path):
     schematic = tmp_path / "schematic.spice"
     schematic.write_text(SCHEMATIC)
     assert margins.main(["xlow", "--dir", str(tmp_path), "--schematic", str(schematic)]) == 2
+
+
+def test_ratio_and_required_line(tmp_path, capsys):
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    rows = [("xlow.x0", {"vds": 0.40, "vdss": 0.13, "ids": 9e-6}),
+            ("xlow.x1", {"vds": 0.40, "vdss": 0.13, "ids": 9e-6}),
+            ("xlow.x3", {"vds": -0.20, "vdss": -0.15, "ids": -27e-6})]
+    (tmp_path / "run.log").write_text("levels ok\n" + listing(rows))
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC)
+    common = ["xlow", "--dir", str(tmp_path), "--schematic", str(schematic), "--skip", "XMB*"]
+    assert margins.main(common + ["--ratio", "fold=XM3/XMN0@xlow", "--require-line", "levels ok"]) == 0
+    assert "fold = 1.5000" in capsys.readouterr().out
+    assert margins.main(common + ["--ratio", "fold=XMN0/XM3@xlow"]) == 0
+    assert "fold = 0.6667" in capsys.readouterr().out
+    assert margins.main(common + ["--require-line", "levels bad"]) == 2
+    assert margins.main(common + ["--ratio", "fold=XM3"]) == 2
+
+
+def test_tables_of_other_devices_are_passed_over():
+    text = listing([("xlow.x0", {"vds": 0.40, "vdss": 0.13, "ids": 9e-6})]) + (
+        " r3_cmc: A simulator independent device loaded with OSDI\n"
+        "     device      n.xbias.xr2.nr1\n"
+        "      model   xbias.xr2:res_rppd\n"
+        "        vds             ?????????\n\n")
+    shown = margins.read_show(text)
+    assert list(shown) == [("xlow", "x0")]

@@ -2,64 +2,92 @@
 
 ## 1 Bias
 
-The bias sources a 2 uA reference out of its ibn pin into the diode of the charge amplifier. The reference is the sum of two currents, each set by a kit rppd resistor. A beta multiplier in weak inversion (ratio 8, 164 kOhm at tt) gives a PTAT current of about 0.5 uA, and a threshold-referenced loop gives VGS/R of a long NMOS across 573 kOhm, about 0.43 uA. The PTAT current rises with temperature and with a fast process while the VGS/R current falls, so the output takes 2 units of the first and 7 units of the second and the spreads largely cancel. At a core current of 0.5 uA the VGS/R term falls faster with temperature than at 1 uA, which is why the weighting is 2:7 and not 1:4.
+The bias sources a 2 uA reference out of its ibn pin into the diode of the charge amplifier. The reference is the sum of two currents, each set by a kit rppd resistor. A beta multiplier in weak inversion (ratio 8, 164 kOhm at tt) gives a PTAT current of about 0.5 uA, and a threshold-referenced loop gives VGS/R of a long NMOS across 573 kOhm, about 0.43 uA. The PTAT current rises with temperature and with a fast process while the VGS/R current falls, so the output takes 2 units of the first and 7 units of the second and the spreads largely cancel. At a core current of 0.5 uA the VGS/R term falls faster with temperature than at 1 uA, which is why the weighting is 2:7 and not 1:4. Weightings of 1:8 and 3:6 were run against the tail current at the four corners (development runs of the amplifier's operating point). More VGS/R current lifts slow_cold and lowers slow_hot, and more PTAT current does the opposite, so 2:7 stays.
 
-A weak pull-up of four long PMOS in series turns on an injection device whenever the PTAT core carries no current, and a copy of the core diode holds it off once the core runs. In operation the start-up node stays below 17 mV and the injection device carries under 0.1 nA at every corner. With en low the PMOS gates are pulled to VDD and the NMOS gates to VSS, so the bias draws no current and ibn carries none.
-
-The output current at each corner, measured into the 2-unit diode of the charge amplifier, is listed in the following table.
-
-| Corner | ibn (uA) | Bias supply, ibn included (uA) |
-|---|---|---|
-| tt | 2.01 | 3.79 |
-| slow_cold | 2.11 | 3.50 |
-| slow_hot | 1.87 | 3.54 |
-| fast_hot | 1.94 | 4.17 |
+A weak pull-up of four long PMOS in series turns on an injection device whenever the PTAT core carries no current, and a copy of the core diode holds it off once the core runs. With en low the PMOS gates are pulled to VDD and the NMOS gates to VSS, so the bias draws no current and ibn carries none.
 
 ## 2 Charge amplifier
 
-The OTA is a folded cascode with an NMOS pair of 14 um by 1 um, biased near gm/ID 20 at typical. The tail mirrors ibn by 17 to 2, and each PMOS folding source carries 1.06 to 1.08 times the tail current, so the output slews at the tail current in both directions and neither cascode branch empties. The NMOS of the kit reaches a gm/gds of only about 30 to 40, so both output cascodes are boosted. A PMOS pair holds b2 at b1 for the NMOS cascode, and a PMOS pair behind two NMOS followers holds f2 at f1 for the PMOS cascode. The other cascode gates come from replicas over long devices in triode, which keep about 0.2 V across the folding sources and the bottom mirror at every corner.
+### 2.1 Signal path
 
-The boosted cascodes are short (XM6 at L 0.5 um, XM8 at L 1 um), so each boost amplifier drives under 10 um² of gate and settles well inside a read on 0.3 uA a side. The auxiliary branches (cascode bias and both boost amplifiers) draw about 4 uA at typical.
+The OTA is a folded cascode with an NMOS pair of 14 um by 1 um, biased near gm/ID 20 at typical. The tail mirrors ibn by 35 to 4. Each PMOS folding source carries 1.09 to 1.17 times the tail current over the corners, so the output slews at the tail current in both directions and neither cascode branch empties. The folding current is set from ibn through XMB1, whose drain sits under a cascode (XMBC) with its gate on inp at the current density of XM1. XMB1 therefore sees the VDS of the tail at every code, and the folding-to-tail ratio holds over the DAC range while the tail itself moves with its VDS.
 
-The input pair is small because of the read. While the plate rises, the sum node climbs by up to 0.4 V, the tail follows it and XM1 turns off, which pushes its gate charge into vp. The DAC restores vp only slowly, so OUT follows vp after the 400 ns point. With the earlier 48 um² pair this moved OUT by +1.0 mV over 10 us at tt, which the channel testbench reported as droop. The 14 um² pair moves it by 0.22 mV at tt and 0.12 mV at fast_hot (a development run with the DAC on vp).
+The NMOS of the kit reaches a gm/gds of only about 30 to 40, so both output cascodes are boosted. A PMOS pair holds b2 at the replica voltage q2 for the NMOS cascode, and a PMOS pair behind two NMOS followers holds f2 at f1 for the PMOS cascode. The PMOS cascode gate comes from a replica over a long device in triode, which keeps the folding sources at VDSAT plus at least 50 mV from 1.08 to 1.32 V.
 
-Cf is 16 cap_cmim units of 18.24 um square (0.5 pF each), with the top plates on sum and an estimated 40 fF from the bottom plates to VSS. The reset switch is a transmission gate of 4 um NMOS and 10 um PMOS at minimum length, 1.9 kOhm at slow_cold. The leakage testbench at fast_hot gives 69 pA through the reset switch and 6 pA of gate current at the input device on sum.
+The bottom mirror is a plain diode (XM9) and XM10. A wide-swing mirror with a cascode on the diode side needs VGS of the diode to exceed its own VDSAT by the cascode's VDSAT plus both margins, about 0.24 V at fast_hot. For the kit's NMOS at 12 uA that difference stays below 0.19 V at L 1 um and reaches 0.25 V only at L 4 um and W 1 um, where VDSAT itself is 0.49 V (operating-point sweeps of sg13_lv_nmos over W and L, development run at fast_hot). The diode side therefore has no cascode, and the NMOS boost loop holds b2 at q2 instead of at the diode's drain. The unequal VDS of XM9 and XM10 leaves a current error that appears as an offset inside the calibration loop (the operating-point error of the noise testbench, 7.7 mV at slow_cold).
+
+The cascodes are short (XM5 at L 0.5 um, XM6 at L 0.25 um, XM8 at L 0.5 um), which keeps their poles and the mirror pole far above the unity-gain frequency with the reset closed and only the wire on OUT.
+
+### 2.2 Boost loops
+
+Each boost loop is a one-stage amplifier around a cascode gate. The NMOS loop carries a 37.5 fF cap_cmim from g8 to VSS, which sets its unity-gain frequency near 3.5 MHz. Without it the loop crosses near 11 MHz with about 47 degrees of margin (development runs of the boost testbench at the four corners), because the gate-source capacitance of XM8 couples b2 straight back into g8. The PMOS loop needs no capacitor. Both loops stay faster than the settling at 400 ns requires.
+
+The boost testbench takes each loop's return ratio without cutting it. An AC current goes into the loop node (b2 or f2) of one amplifier and of a twin whose sensed node (g8, or lf2 for the PMOS loop) is held at AC ground by a bench capacitor, and the return ratio is the ratio of the two impedances less one. The PMOS loop is held at lf2 because its amplifier also senses f1, which the main loop moves.
+
+### 2.3 Feedback capacitor and reset switch
+
+Cf is 16 cap_cmim units of 18.24 um square (0.5 pF each), with the top plates on sum. The reset switch is a transmission gate of 4 um NMOS and 10 um PMOS at minimum length, 1.9 kOhm at slow_cold.
 
 With en low the tail mirror, the cascode gates and both boost loops are switched off. The reset switch stays under the control of rst and rstb.
 
-## 3 Read
+## 3 Headroom
+
+Every device of the signal path and of both boost loops is held to at least 50 mV of |VDS| above |VDSAT| (the model's own saturation voltage). The headroom testbench holds one copy in unity feedback at 5/8 VDD and lets a second copy read a 3 pF sensor, and its run stops about 430 ns after that plate's 50% crossing, with the channel's loads on vp, sum and OUT. At the end of the run the testbench lists every transistor's VDS, VDSAT and current. benches/margins.py then finds each schematic device in the simulated netlist by its type, gate, bulk, length and pair of drain and source nets, which extraction keeps, and prints the least margin of each copy and the tail currents. The testbench therefore runs on the extracted amplifier, whose devices are renumbered. The least margin at each level is listed in the following table, from an earlier form of the testbench that probed the schematic devices by name 400 ns after the crossing (`signoff sim signoff/laksense.toml headroom --corner CORNER`, schematic).
+
+| Corner | Unity feedback (mV) | Device | End of 3 pF read (mV) | Device | OUT at read end (V) |
+|---|---|---|---|---|---|
+| tt | 78.4 | XM10 | -33.3 | XM8 | 0.307 |
+| slow_cold | 52.6 | XMH0 | 52.6 | XMH0 | 0.316 |
+| slow_hot | 50.6 | XM6 | -65.0 | XM8 | 0.315 |
+| fast_hot | 56.9 | XMH3 | -137.2 | XM8 | 0.281 |
+
+At the end of a 3 pF read only slow_cold keeps the margin. The NMOS side of the output is XM8 over XM10, and in weak inversion the model's VDSAT does not fall below about 4.3 kT/q (an operating-point sweep of sg13_lv_nmos over width at 11 uA, development run at slow_cold and fast_hot). The stack therefore needs 2 (4.3 kT/q + 50 mV), which is 0.27 V at -40 C, 0.32 V at 27 C and 0.37 V at 85 C. OUT at the end of a 3 pF read is 0.28 to 0.32 V. The boost loop keeps b2 at q2, so the whole shortfall falls on XM8, which enters triode and lowers the gain for the rest of that read. A read of the specification's 2.2 pF sensor ends 0.40 to 0.42 V above VSS (steps of the read testbench).
+
+## 4 Read
 
 The read testbench runs two charge amplifiers side by side with their own bias, one reading a 2.0 pF and one a 2.2 pF sensor. Each plate edge comes from a bench source through 2.9 kOhm into 9.5 pF (60 ns from 10% to 90%), and the sensor reaches sum through an estimated 0.3 pF pad node and 2 kOhm of mux. vp comes from 5/8 VDD through 40 kOhm with 1.1 pF, and OUT carries the wire, the comparator input and the ADC capacitor switched in 50 ns after the reset closes. A read precedes the measured one, so the reset phase before it recovers from a full output step and the ADC kick.
 
-Each step is OUT 400 ns after the plate's 50% crossing minus OUT at its 2% crossing, and the transfer error compares the difference of the two reads with -VDD·0.2 pF/Cf. The settling figure is OUT at 400 ns minus OUT 3 us after the 50% crossing, the worse of the two reads.
+Each step is OUT 400 ns after the plate's 50% crossing minus OUT averaged over the 10 ns before the plate leaves VSS, where OUT is flat, and the transfer error compares the difference of the two reads with -VDD·0.2 pF/Cf. Cf is the kit's value at the corner, taken from one reference unit in the testbench, so the extracted wiring between sum and out (about 37 fF, 0.46 %) appears as transfer error. The settling figure is OUT at 400 ns minus OUT 3 us after the 50% crossing, the worse of the two reads.
 
-## 4 Performance
+The reads are still settling at 400 ns, with a time constant near 50 ns after the slew (a development run of the read testbench at slow_hot that takes the transfer every 100 ns), so the transfer error follows the tail current. It is most negative at slow_hot, where the tail is smallest.
 
-The figures in the following table were printed by the startup, stability, noise and read testbenches in `signoff sim` runs at each corner, on the schematic, when the blocks were last changed. The datasheet's CI run repeats the rows among them. Open-loop gain at 0.35 V and 0.75 V out comes from a development run with the same loads, in which a series source moved the output while the inputs stayed at 5/8 VDD.
+## 5 Performance
 
-| Figure | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|
-| Tail current (uA) | 18.9 | 17.5 | 16.9 | 19.9 |
-| Settling after EN to 2% (us) | 0.67 | 0.70 | 0.78 | 0.59 |
-| Settling after the supply ramp (us) | 0 | 0 | 0 | 0 |
-| Charge amplifier supply, ibn excluded (uA) | 44.9 | 41.1 | 39.3 | 47.8 |
-| Overshoot, reset closed (%) | 0.003 | 0.26 | 0.008 | 0.015 |
-| Overshoot, reset open (%) | 0.003 | 0.001 | 0.001 | 0.002 |
-| Output noise, 1 kHz to 10 MHz (uVrms) | 109 | 95 | 127 | 127 |
-| DC error of the noise operating point (mV) | 1.0 | 0.4 | 0.8 | 1.8 |
-| Open-loop gain at 5/8 VDD out (dB) | 78.8 | 79.3 | 73.8 | 76.4 |
-| Open-loop gain at 0.35 V out (dB) | 70.2 | 71.8 | 63.5 | 70.7 |
-| Open-loop gain at 0.75 V out (dB) | 73.5 | 71.3 | 63.4 | 77.1 |
-| Read transfer error (%) | 0.01 | 0.17 | -0.41 | -0.24 |
-| Read settling, 400 ns against 3 us (mV) | 0.07 | 0.01 | 0.24 | 0.20 |
-| Peak of sum during the plate edge (V) | 1.09 | 0.97 | 0.99 | 1.22 |
+The figures in the following table were printed by `signoff sim signoff/laksense.toml BENCH --corner CORNER -j 1` on the schematic, with the blocks as they stand. They come from the testbenches as they were before the amplifier was drawn (tail current by device name, read start at the plate's 2% crossing). The sign-off's own figures, on the extracted amplifier, are in the datasheet. Mismatch ranges are over the 20 fixed-seed samples of the same runs.
 
-After a supply ramp of 100 us with EN high, the tail current is already within 2% when the supply reaches its final value.
+| Figure | Bench | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| Tail, vp 0.15 V below 5/8 VDD (uA) | headroom | 18.16 | 16.72 | 16.26 | 19.20 |
+| Tail, vp 0.15 V above 5/8 VDD (uA) | headroom | 20.34 | 19.46 | 18.26 | 20.95 |
+| Folding current over tail, 5/8 VDD | headroom | 1.143 | 1.094 | 1.147 | 1.174 |
+| Tail after settling (uA) | startup | 19.30 | 18.16 | 17.31 | 20.12 |
+| Settling after EN to 2% (us) | startup | 0.571 | 0.618 | 0.685 | 0.497 |
+| Settling after a 1 us supply ramp (us) | startup | 0.055 | 0.255 | 0.066 | 0.054 |
+| Settling after a 100 us supply ramp (us) | startup | -4.38 | -3.89 | -4.35 | -4.71 |
+| Charge amplifier supply, ibn excluded (uA) | startup | 48.2 | 43.3 | 43.3 | 51.7 |
+| Bias supply, ibn included (uA) | startup | 3.79 | 3.50 | 3.54 | 4.17 |
+| Overshoot, reset closed, ADC attached (%) | stability | 0.000 | 0.048 | 0.000 | 0.000 |
+| Overshoot, reset closed, ADC switch open (%) | stability | 0.049 | 1.84 | 0.060 | 0.031 |
+| Overshoot, reset open (%) | stability | 0.002 | 0.001 | 0.001 | 0.002 |
+| Overshoot, 2 pF read step (%) | stability | 0.000 | 0.000 | 0.000 | 0.000 |
+| Phase margin, NMOS boost loop (deg) | boost | 68.3 | 68.4 | 70.2 | 67.2 |
+| Phase margin, PMOS boost loop (deg) | boost | 61.5 | 59.0 | 63.5 | 62.4 |
+| Output noise, 1 kHz to 10 MHz (uVrms) | noise | 124 | 108 | 142 | 142 |
+| Open-loop gain at 5/8 VDD out (dB) | noise | 83.6 | 85.6 | 79.8 | 81.7 |
+| DC error of the noise operating point (mV) | noise | 4.0 | 7.7 | 3.6 | -1.2 |
+| Read transfer error (%) | read | -0.09 | 0.12 | -0.69 | -0.35 |
+| Read transfer error, 20 samples (%) | read | -0.44 to 0.06 | -0.09 to 0.94 | -2.06 to -0.19 | -1.05 to -0.10 |
+| Read settling, 400 ns against 3 us (mV) | read | 0.12 | 0.02 | 0.41 | 0.32 |
+| Peak of sum during the plate edge (V) | read | 1.08 | 0.98 | 0.97 | 1.19 |
 
-## 5 Open points
+A settling time after the 100 us ramp is negative because the tail is within 2% before the supply reaches its final value. In the whole channel (`signoff sim signoff/laksense.toml channel`, schematic) the supply current at tt is 67.9 uA with the logic still in d_cosim, and the transfer error is -0.50% at tt and -0.78% at fast_hot, where the droop is 0.22 mV. Each phase margin is the worse of the two output levels, 5/8 VDD and the end of a 3 pF read.
 
-The tail current is 16.9 uA at slow_hot, 0.9 uA above the lower bound of 16 uA, and no mismatch samples have been run on the startup testbench.
+## 6 Open points
 
-In the channel, part of the droop comes within the first microsecond of a held read as vp recovers from the input pair's gate charge (0.29 mV of +0.42 mV at tt in a `signoff sim` channel run).
+The headroom row is missed at tt, slow_hot and fast_hot at the end of a 3 pF read, for the reason given in section 3. It is met in unity feedback at every corner.
 
-The startup testbench reads the tail current through the tail device by its schematic name, which must be revisited once the charge amplifier is drawn.
+The read transfer at slow_hot reaches -2.06% in one of 20 mismatch samples, against a plan limit of 2% that is held only at slow_cold. The reads are still settling at 400 ns there, and a larger tail would help at the cost of the folding ratio or of supply current.
+
+The tail current is 16.26 uA at the bottom code at slow_hot, 0.26 uA above the lower bound. A cascode cannot be added, because at the bottom code at slow_cold the tail node leaves room for one device only.
+
+The charge amplifier is drawn, and every testbench that holds it simulates its extracted netlist. Net names survive extraction and device names do not, so the boost testbench reaches b2, f2, g8 and lf2 by name, the headroom testbench reads its device listing through benches/margins.py, and the start-up testbench settles on the supply currents of the bias and of the amplifier (its tail and folding currents are mirrored from ibn).
