@@ -37,7 +37,7 @@ RSEL0 sel0  0  200
 RSEL1 sel1  0  200
 
 .options method=gear reltol=1e-3
-.tran 2n {tstop} uic
+.tran 4n {tstop} uic
 
 .control
 save v(out) v(xch.vp) v(xch.xcore.tap) v(done) v(en) v(strobe) v(cmp) v(vdd)

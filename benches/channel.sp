@@ -50,7 +50,7 @@ RSEL1 sel1_src sel1  200
 VADD  add      0  pwl(0 1 13.6u 1 13.602u 0)
 
 .options method=gear reltol=1e-3
-.tran 2n {tstop} uic
+.tran 4n {tstop} uic
 
 .control
 save v(out) v(xch.vp) v(done) v(drvpad) v(xch.xcore.drv) v(xch.xcore.sum) v(clk)

@@ -39,7 +39,7 @@ RAGG  agg_src  agg  50
 CAGG  agg      sns2  2p
 
 .options method=gear reltol=1e-3
-.tran 2n {tstop} uic
+.tran 4n {tstop} uic
 
 .control
 save v(out) v(done) v(vdd)

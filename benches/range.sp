@@ -62,7 +62,7 @@ RSEL1 sel1  0  200
 VADD  add   0  pwl(0 1 11.7u 1 11.702u 0 13.5u 0 13.502u 1 25.7u 1 25.702u 0)
 
 .options method=gear reltol=1e-3
-.tran 2n {tstop} uic
+.tran 4n {tstop} uic
 
 .control
 save v(out) v(xch.vp) v(done) v(en) v(add) v(drvpad) v(xch.xcore.drv) v(vdd)

@@ -295,7 +295,7 @@ each.
        corner and on other mismatch seeds.
      - rows that fail on the simulator
      - Every channel, calibration, range and crosstalk deck uses gear with
-       reltol 1e-3.
+       reltol 1e-3 and a 4 ns step limit.
      - the crossed-corner runs (``make crossed``) and the calibration at
        slow_cold with a second seed set
    * - R30

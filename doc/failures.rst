@@ -294,7 +294,17 @@ the corner named, on the schematic.
    * - channel testbenches
      - A step limit of 10 ns gave a wrong trial decision at slow_cold (code
        48, 73.8 mV of DC error).
-     - The 2 ns step limit is kept.
+     - The step limit stays small. 4 ns gives the same codes as 2 ns and DC
+       errors within 0.01 mV of them (calibration at tt on the extracted
+       amplifier), and codes 30 to 32 with 2.2 to 3.5 mV at the other three
+       corners.
+   * - channel testbenches
+     - On the extracted amplifier a calibration run at tt took 574 s against
+       392 s on the schematic, because Magic extracts each one-finger unit
+       and dummy as a device of its own (222 transistors for 44).
+     - The simulated netlist merges the parallel units (tools/merge_units.py,
+       68 devices), and the step limit is 4 ns, which gives 375 s with four
+       other runs on the machine. The 300 s aim is still missed.
    * - dac testbench
      - The supply current read 26 to 90 uA, because the comparator load's
        latch sat metastable with a static clock.
