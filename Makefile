@@ -52,9 +52,9 @@ figures: rtl extract
 	signoff sim $(CONFIG) channel --corner tt --out build/signoff/figures_tt
 	signoff sim $(CONFIG) channel --corner slow_cold --samples 0 --out build/signoff/figures_slow_cold
 	$(PYTHON) tools/plot_channel.py build/signoff/figures_tt/spec/channel/tt/channel_waves.txt \
-	    doc/figures/channel_tt.png --title "Channel at tt: calibration, reads of 2.2, 2.0 and 2.0 pF, held read"
+	    doc/figures/channel_tt.png --title "Channel at tt: calibration, reads on three channels, held read"
 	$(PYTHON) tools/plot_channel.py build/signoff/figures_slow_cold/spec/channel/slow_cold/channel_waves.txt \
-	    doc/figures/channel_slow_cold.png --title "Channel at slow_cold: calibration, reads of 2.2, 2.0 and 2.0 pF, held read"
+	    doc/figures/channel_slow_cold.png --title "Channel at slow_cold: calibration, reads on three channels, held read"
 
 # ==============================================================================
 # Layout

@@ -313,3 +313,11 @@ the corner named, on the schematic.
      - With g6 held, the PMOS loop's return ratio read -0.12 at 180 degrees,
        because that boost amplifier also senses f1, which the main loop moves.
      - The testbench holds lf2 instead.
+   * - crossed corners
+     - At 1.08 V and 85 C with a fast NMOS or PMOS (ff, fs and sf) the least
+       saturation margin at 5/8 VDD fell to 35.5, 42.4 and 8.6 mV, the tail
+       at the bottom of the DAC range to 15.86 uA at fs, and at ff and sf the
+       NMOS boost loop had no gain left at the end of a 3 pF read
+       (``make crossed``). Every locked row was met at every crossing.
+     - Not mended in this revision. Each miss is listed as open with its
+       figure.

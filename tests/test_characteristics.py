@@ -79,3 +79,27 @@ def test_missing_columns_or_values_fail(tmp_path):
     with pytest.raises(ValueError):
         characteristics.read_values(path)
     assert characteristics.main([str(tmp_path / "absent.csv")]) == 2
+
+
+def test_netlist_read_from_each_run(tmp_path):
+    values = write(tmp_path, "transfer,tt,0.3,%,schematic\n"
+                             "reset_gap,tt,17,ns,schematic\n")
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "transfer"\nfigure = "channel.transfer_error_pct"\n'
+                      '[[spec]]\nname = "reset_gap"\nfigure = "phase.gap_rst_ns"\n')
+    for bench, header in (("channel", "* chargeamp, extracted by the project\n"), ("phase", "")):
+        folder = tmp_path / "run" / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(header + ".subckt chargeamp a b\n.ends\n")
+    table = characteristics.label_from_runs(characteristics.read_values(values),
+                                            characteristics.row_benches(config), tmp_path / "run")
+    text = characteristics.markdown(table)
+    assert "| transfer | % | 0.3 | - | - | - | chargeamp extracted |" in text
+    assert "| reset_gap | ns | 17 | - | - | - | schematic |" in text
+
+
+def test_missing_run_folder_fails(tmp_path):
+    values = write(tmp_path, "transfer,tt,0.3,%,schematic\n")
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "transfer"\nfigure = "channel.transfer_error_pct"\n')
+    assert characteristics.main([str(values), "--run", str(tmp_path / "absent"), "--config", str(config)]) == 2

@@ -75,3 +75,21 @@ def test_every_crossing_in_the_generated_configuration(tmp_path):
     text = crossed.write_config(tmp_path).read_text()
     assert text.count("[[corner]]") == len(crossed.CROSSINGS) == 10
     assert 'include = "signoff/laksense.toml"' in text
+
+
+def test_table_from_earlier_logs(tmp_path, monkeypatch):
+    (tmp_path / "ss_hv_cold.log").write_text(OUTPUT)
+    doc = tmp_path / "crossed.md"
+    code = crossed.main(["stability", "--out", str(tmp_path), "--doc", str(doc),
+                         "--crossings", "ss_hv_cold", "--from-logs", "--run-of", "2026-12-20, commit abc1234"])
+    assert code == 0
+    assert "| ss_hv_cold | transfer | -5.7 | % |" in doc.read_text()
+    assert "2026-12-20, commit abc1234" in doc.read_text()
+    assert crossed.main(["stability", "--out", str(tmp_path), "--doc", str(doc),
+                         "--crossings", "ss_hv_cold", "--from-logs"]) == 2
+
+
+def test_missing_log_fails(tmp_path):
+    code = crossed.main(["stability", "--out", str(tmp_path), "--doc", str(tmp_path / "crossed.md"),
+                         "--crossings", "ff_lv_hot", "--from-logs", "--run-of", "today"])
+    assert code == 2

@@ -5,12 +5,20 @@
 """Turn signoff's spec/values.csv into a Markdown table, one row a figure
 and one column a corner, for the datasheet's characteristics. A dash marks a
 corner at which the row is not judged, and the last column says whether the
-figure was simulated with a drawn block extracted or on the schematic."""
+figure was simulated with a drawn block extracted or on the schematic.
+
+A models configuration labels every figure as schematic while any block is
+schematic, so with --run the column is read instead from the netlist that
+each row's testbench simulated: a cell that its run's cells.spice marks as
+extracted is named there."""
 
 import argparse
 import csv
 import math
+import pathlib
+import re
 import sys
+import tomllib
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 FIELDS = {"row", "where", "value", "unit", "netlist"}
@@ -55,6 +63,44 @@ def number(value):
     return f"{value:.4g}"
 
 
+def row_benches(config):
+    """{row: bench} from a configuration and the files it includes."""
+    benches, pending = {}, [pathlib.Path(config)]
+    while pending:
+        with open(pending.pop(), "rb") as handle:
+            data = tomllib.load(handle)
+        include = data.get("include")
+        if include:
+            pending += [pathlib.Path(item) for item in ([include] if isinstance(include, str) else include)]
+        for spec in data.get("spec", []):
+            benches[spec["name"]] = spec["figure"].split(".")[0]
+    return benches
+
+
+def extracted_cells(run, bench, corner):
+    """Cells that one run simulated from an extraction, from its cells.spice."""
+    path = pathlib.Path(run) / "spec" / bench / corner / "cells.spice"
+    text = path.read_text()
+    cells = set()
+    for line in text.splitlines():
+        match = re.match(r"\*\s*(\w+), extracted by", line)
+        if match:
+            cells.add(match[1])
+    return cells
+
+
+def label_from_runs(table, benches, run):
+    for row, entry in table.items():
+        if row not in benches:
+            raise ValueError(f"row {row} is not in the configuration")
+        found = set()
+        for corner in CORNERS:
+            if corner in entry:
+                found |= extracted_cells(run, benches[row], corner)
+        entry["netlists"] = {f"{', '.join(sorted(found))} extracted"} if found else {"schematic"}
+    return table
+
+
 def markdown(table):
     lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | Netlist |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
@@ -68,9 +114,14 @@ def markdown(table):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("--run", help="the sign-off's out folder, to read each run's netlist")
+    parser.add_argument("--config", default="signoff/laksense.toml", help="configuration of the run")
     args = parser.parse_args(argv)
     try:
-        print(markdown(read_values(args.values)))
+        table = read_values(args.values)
+        if args.run:
+            table = label_from_runs(table, row_benches(args.config), args.run)
+        print(markdown(table))
     except (OSError, ValueError) as error:
         print(f"characteristics: {error}", file=sys.stderr)
         return 2

@@ -126,7 +126,8 @@ def run_crossing(config, crossing, benches, out_root, jobs):
     result = subprocess.run(command, capture_output=True, text=True)
     log = out_root / f"{crossing}.log"
     log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    # signoff sim exits 1 when a row is missed, which a crossing may show
+    if result.returncode not in (0, 1):
         raise RuntimeError(f"{crossing}: signoff sim exited {result.returncode}, see {log}")
     return crossing, parse_rows(result.stdout)
 
@@ -200,6 +201,9 @@ def main(argv=None):
     parser.add_argument("--doc", default="doc/crossed.md", help="table to write")
     parser.add_argument("--crossings", default="", help="only these crossings, comma-separated")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="crossings run at once")
+    parser.add_argument("--from-logs", action="store_true",
+                        help="write the table from the logs of an earlier run in --out, running nothing")
+    parser.add_argument("--run-of", default="", help="with --from-logs: the commit and date the logs were run at")
     args = parser.parse_args(argv)
 
     out_root = pathlib.Path(args.out)
@@ -214,12 +218,18 @@ def main(argv=None):
     corners_of_row = row_corners(CONFIG)
     results = {}
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            futures = [pool.submit(run_crossing, config, crossing, args.benches, out_root, 1)
-                       for crossing in chosen]
-            for future in concurrent.futures.as_completed(futures):
-                crossing, rows = future.result()
-                results[crossing] = judge(rows, corners_of_row, crossing)
+        if args.from_logs:
+            for crossing in chosen:
+                text = (out_root / f"{crossing}.log").read_text()
+                results[crossing] = judge(parse_rows(text), corners_of_row, crossing)
+            chosen = [crossing for crossing in chosen if crossing in results]
+        else:
+            with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+                futures = [pool.submit(run_crossing, config, crossing, args.benches, out_root, 1)
+                           for crossing in chosen]
+                for future in concurrent.futures.as_completed(futures):
+                    crossing, rows = future.result()
+                    results[crossing] = judge(rows, corners_of_row, crossing)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"crossed: {error}", file=sys.stderr)
         return 2
@@ -229,6 +239,11 @@ def main(argv=None):
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True).stdout.strip()
     stamp = f"{datetime.date.today().isoformat()}, commit {commit}{' with uncommitted changes' if dirty else ''}"
+    if args.from_logs:
+        if not args.run_of:
+            print("crossed: --from-logs needs --run-of, the commit and date of the run", file=sys.stderr)
+            return 2
+        stamp = args.run_of
     command = f"python3 tools/crossed.py {' '.join(args.benches)}"
     ordered = [(crossing, results[crossing]) for crossing in chosen]
     pathlib.Path(args.doc).write_text(markdown(ordered, command, stamp))

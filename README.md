@@ -18,41 +18,52 @@ Every analog block is a hand-written SPICE subcircuit in `blocks/`, sized from t
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/laksense.toml` in the CI run of commit 40f31bb on 2026-12-20 (`.ci/run` on a clean clone, 840 s on 8 cores, verdict SIGNOFF OPEN). They are schematic figures with estimated wire loads and junction areas, since no layout is drawn yet. The specification's rows are listed in the following table, each with its worst value over the corners.
+The figures below come from `.ci/run` on a clean clone of commit 23039a5 with the shared documents beside it, on 2026-12-20 (verdicts SIGNOFF PASS for `signoff/chargeamp.toml` and SIGNOFF OPEN for `signoff/laksense.toml`, 3033 s wall on 8 cores that also ran the crossed-corner runs). The charge amplifier is drawn, and every figure whose testbench holds it comes from its extracted netlist (capacitance only, with its parallel transistor units merged). The other blocks are schematics with estimated wire loads and junction areas. The specification's rows are listed in the following table, each with its worst value over the corners.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| Output DC level after calibration, from 5/8 VDD | ±20 mV | 7.91 mV | slow_hot | met |
-| DC level within 20 mV, 20 mismatch samples at slow_cold | at least 0.95 | 1.0 (20 of 20) | slow_cold | met |
-| Calibration done after EN, worse EN phase | at most 10 us | 9.50 us | slow_cold | met |
-| Transfer against -VDD/Cf at 400 ns, mux and ESD included | ±5 % | -0.38 % | slow_hot | met |
-| Output noise, 1 kHz to 10 MHz, reset open (.noise estimate) | at most 300 uV | 127 uV | slow_hot | met |
-| Droop over 10 us after the drive step | ±2 mV | 0.59 mV | fast_hot | met |
-| Supply current, plate toggling at 1 MHz into four sensors | at most 70 uA | 64.5 uA | tt | met |
-| Whole channel works, typical and every corner | 1 | 1 | all | met |
-| Charge amplifier overshoot, reset closed and open | at most 5 % | 0.26 % | slow_cold | met |
-| Bias settled within 2 % after EN or a supply ramp | at most 2 us | 0.78 us | slow_hot | met |
-| Crosstalk from a 200 mV step on an off channel (stretch) | ±0.5 mV | 0.013 mV | slow_hot | met |
-| Model agreement, resolution (stretch) | ±3 %, 1 fF | | | open: model not built |
-| Logic testbench, reset test, flow slack and routing | | | | open: not built |
+| Row | Limit | Worst | Corner | Netlist | Status |
+|---|---|---|---|---|---|
+| Output DC level after calibration, from 5/8 VDD | ±20 mV | 3.49 mV | slow_hot | amplifier extracted | met |
+| DC level within 20 mV, 20 mismatch samples at slow_cold | at least 0.95 | 1.0 (20 of 20, -5.85 to +5.79 mV) | slow_cold | amplifier extracted | met |
+| Calibration done after EN, worse EN phase | at most 10 us | 9.50 us | slow_cold | amplifier extracted | met |
+| Transfer against -VDD/Cf at 400 ns, mux and ESD included | ±5 % | -2.95 % | slow_hot | amplifier extracted | met |
+| Output noise, 1 kHz to 10 MHz, reset open (.noise estimate) | at most 300 uV | 146 uV | fast_hot | amplifier extracted | met |
+| Droop over 10 us after the drive step | ±2 mV | 0.24 mV | fast_hot | amplifier extracted | met |
+| Supply current, plate toggling at 1 MHz into four sensors (logic left out) | at most 70 uA | 67.8 uA | tt | amplifier extracted | met |
+| Whole channel works, typical and every corner | 1 | 1 | all | amplifier extracted | met |
+| Charge amplifier overshoot, every load and step | at most 5 % | 1.93 % | slow_cold | amplifier extracted | met |
+| Drawn charge amplifier alone, overshoot (its own configuration) | at most 5 % | 1.68 % | slow_cold | extracted | met |
+| Bias and amplifier settled within 2 % after EN or a supply ramp | at most 2 us | 0.87 us | slow_hot | amplifier extracted | met |
+| Crosstalk from a 200 mV step on an off channel (stretch) | ±0.5 mV | 0.020 mV | slow_hot | amplifier extracted | met |
+| Model agreement, resolution (stretch) | ±3 %, 1 fF | | | | open: model not built |
+| Logic testbench, reset test, flow slack and routing | | | | | open: not built |
 
-The plan's own block rows (DAC settling and tree resistance, comparator offset and decision time, non-overlap gaps, plate edges, path resistance, the calibration near both range ends, and the amplifier's read transfer) were all met in the same run, and the datasheet lists every row at every corner. The parts that are not built yet stand in `signoff/pending`.
+The drawn amplifier passed the kit's DRC with zero errors and matched its schematic in LVS, and the planted layout fault (one Cf unit's top plate off sum) and the planted circuit fault (a short reset-phase delay) were both caught. The project's own rows were met in the same run except one. The least saturation margin at 5/8 VDD is 50.4 mV (slow_hot, limit 50), the tail stays between 16.0 and 20.8 uA at both range ends, the gain-boost loops keep at least 52.5 degrees of phase margin, and the comparator's offset sigma is 2.57 mV. The margin at the end of a 3 pF read (-134 mV at fast_hot) is out of reach for this output stage and is listed in `signoff/pending` with its analysis, as are the parts not built yet and the run-time aim. The datasheet lists every row at every corner.
+
+The charge amplifier as drawn is shown below (170 um by 315 um, Cf in the 6 by 6 array at the top with its ring of dummy units).
+
+![Charge amplifier layout](doc/figures/chargeamp_layout.png)
 
 ## 3 Running it
 
-On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `signoff` on the path), the whole channel runs at the typical corner with
+On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with gdstk and `signoff` on the path), the charge amplifier is drawn and extracted, and the whole channel runs at the typical corner, with
 
+    make extract
     make channel
 
 and the tests that CI runs pass with
 
-    python3 -m pip install numpy scipy pytest matplotlib && make test
+    python3 -m pip install numpy scipy pytest matplotlib gdstk && make test
 
-`.ci/run` installs the Python packages, builds the logic for d_cosim, runs `make test`, and then runs `signoff run signoff/laksense.toml` over every corner.
+`make layout` draws the charge amplifier into `build/layout/chargeamp.gds`, and `make extract` extracts it with `signoff extract` and merges its parallel transistor units into the netlist that the channel testbenches simulate. `make crossed` runs the shortest testbench of every block and the calibration and channel testbenches at ten crossed corners and writes `doc/crossed.md`. `.ci/run` installs the Python packages, builds the logic for d_cosim, draws and extracts the amplifier, runs `make test`, and then runs `signoff run` on both configurations.
 
 ## 4 Sign-off
 
-The project needs the `signoff` command, which is installed on the design machines and is the project's sign-off. It runs every testbench at the four corners of the specification (tt; slow_cold and slow_hot at ss, 1.08 V, -40 C and 85 C; fast_hot at ff, 1.32 V, 85 C), runs the fixed-seed mismatch samples, and holds each figure to the locked limits in `signoff/laksense.limits.toml`. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints, with the reason for each row.
+The project needs the `signoff` command, which is installed on the design machines and is the project's sign-off. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints, with the reason for each row. The project has the two configurations in the following table.
+
+| Configuration | Kind | What it checks |
+|---|---|---|
+| `signoff/chargeamp.toml` | analog | The drawn charge amplifier: zero DRC errors in the kit's deck, an LVS match, and its overshoot row at the four corners on the extracted netlist, with a planted layout fault that LVS must catch |
+| `signoff/laksense.toml` | models | Every row of the specification and the project's block rows at the four corners of the specification (tt; slow_cold and slow_hot at ss, 1.08 V, -40 C and 85 C; fast_hot at ff, 1.32 V, 85 C) and the fixed-seed mismatch samples, with the charge amplifier extracted and the other blocks schematic, and a planted circuit fault that a row must catch |
 
 ## 5 Files
 
@@ -61,10 +72,11 @@ The repository is organised as in the following table.
 | Folder | Contents |
 |---|---|
 | `blocks/` | One subcircuit a block, and `channel.spice`, the top level with estimated wire loads |
-| `benches/` | ngspice testbenches, one a figure group, and their shared board and logic includes |
+| `layout/` | The charge amplifier's layout script and a check of its extracted Cf against the unit area |
+| `benches/` | ngspice testbenches, one a figure group, their shared board and logic includes, and the margin reader of the headroom testbench |
 | `rtl/`, `tb/` | SAR logic, and its one-vector wrapper for d_cosim |
 | `model/` | gm/ID table generator |
-| `tools/` | Run-time report and datasheet table of a sign-off |
-| `signoff/` | Sign-off configuration, locked limits and the pending list |
-| `doc/` | Datasheet, design review findings, design failures, gm/ID tables and block notes |
-| `tests/` | Tests of the project's own measurement code |
+| `tools/` | Run-time report, datasheet table, crossed-corner runs, unit merging of the extracted netlist and plots |
+| `signoff/` | Sign-off configurations, locked limits and the pending list |
+| `doc/` | Datasheet, design review findings, design failures, crossed corners, gm/ID tables, figures and block notes |
+| `tests/` | Tests of the project's own measurement code, test decks (`cases/`) and planted faults (`faults/`) |

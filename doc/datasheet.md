@@ -56,39 +56,48 @@ The microcontroller must keep to the timing rules in the following table.
 | SEL setup and hold to the CLK fall | 50 ns |
 | OUT load besides the ADC | 0.2 pF |
 
-A new SEL is registered at a CLK fall once DONE is high. It reaches the mux only after the next reset phase has closed the reset, and it is followed by one cycle with the reset closed and the plate low, so the first read of the new channel starts two cycles after the fall that registered it.
+A new SEL is registered at a CLK fall once DONE is high. It reaches the mux only after the next reset phase has closed the reset, and it is followed by one cycle with the reset closed and the plate low, so the first read of the new channel starts two cycles after the fall that registered it. The new channel's sum-side switches turn on over 150 to 240 ns, so its pad, parked at VSS, is charged at a rate that the amplifier can supply and OUT stays above VSS.
 
 ## 4 Characteristics
 
-The figures in this section come from `signoff run signoff/laksense.toml` in the CI run of commit 40f31bb on 2026-12-20, on the schematic with estimated wire loads and junction areas. The table was written by `tools/characteristics.py` from that run's `spec/values.csv`. It lists every row at every corner at which it is judged, and a dash marks a corner at which the row is not judged. The rows from range_ends onwards are the plan's block limits, which the project holds besides the specification's.
+The figures in this section come from `signoff run signoff/laksense.toml` in the CI run of commit 23039a5 on 2026-12-20 (`.ci/run` on a clean clone). The charge amplifier is drawn, and every testbench that holds it simulates its extracted netlist, with capacitance only and its parallel transistor units merged. The other blocks are schematics with estimated wire loads and junction areas. The table was written by `tools/characteristics.py` from that run's `spec/values.csv` and run folders. It lists every row at every corner at which it is judged, and a dash marks a corner at which the row is not judged. The rows from range_ends onwards are the project's own block limits, held besides the specification's.
 
-| Row | Unit | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|
-| dc_level | mV | 3.205 | 6.889 | 7.907 | 3.202 |
-| cal_time | us | 9.5 | 9.501 | 9.501 | 9.5 |
-| transfer | % | 0.3043 | 0.1537 | -0.3796 | -0.1787 |
-| noise | uV | 108.5 | 95.48 | 126.7 | 126.6 |
-| droop | mV | - | - | - | 0.5948 |
-| supply_current | uA | 64.49 | - | - | - |
-| function_tt |  | 1 | - | - | - |
-| function |  | 1 | 1 | 1 | 1 |
-| stability | % | 0.003 | 0.258 | 0.008 | 0.015 |
-| startup | us | 0.6651 | 0.6963 | 0.7769 | 0.5938 |
-| crosstalk | mV | 0.0048 | 0.0097 | 0.0125 | 0.0006 |
-| range_ends |  | - | 1 | - | - |
-| vp_settling | ns | 143.5 | 170.5 | 171.4 | 120.6 |
-| tap_settling | ns | 175.8 | 206.4 | 209.8 | 148.1 |
-| tree_resistance | kOhm | 3.974 | 18.76 | 8.905 | 2.314 |
-| decision_time | ns | 1.257 | 1.681 | 2.017 | 1.088 |
-| reset_gap | ns | 16.97 | 20.51 | 29.67 | 15.7 |
-| plate_gap | ns | 16.37 | 19.24 | 28.48 | 15.3 |
-| select_in_reset |  | 0 | 0 | 0 | 0 |
-| plate_edge_rise | ns | 59.35 | 64.94 | 66.45 | 53.78 |
-| plate_edge_fall | ns | 58.98 | 64.37 | 65.88 | 53.83 |
-| path_resistance | kOhm | 1.011 | 2.954 | 1.976 | 0.5679 |
-| read_transfer | % | 0.01448 | 0.1725 | -0.4086 | -0.2444 |
+| Row | Unit | tt | slow_cold | slow_hot | fast_hot | Netlist |
+|---|---|---|---|---|---|---|
+| dc_level | mV | 3.039 | 2.248 | 3.485 | 2.35 | chargeamp extracted |
+| cal_time | us | 9.5 | 9.501 | 9.501 | 9.5 | chargeamp extracted |
+| transfer | % | -1.115 | -0.846 | -2.947 | -1.642 | chargeamp extracted |
+| noise | uV | 128.6 | 112.7 | 146.1 | 146.3 | chargeamp extracted |
+| droop | mV | - | - | - | 0.2378 | chargeamp extracted |
+| supply_current | uA | 67.84 | - | - | - | chargeamp extracted |
+| function_tt |  | 1 | - | - | - | chargeamp extracted |
+| function |  | 1 | 1 | 1 | 1 | chargeamp extracted |
+| stability | % | 0.06705 | 1.928 | 0.06008 | 0.03202 | chargeamp extracted |
+| startup | us | 0.7524 | 0.83 | 0.8736 | 0.6915 | chargeamp extracted |
+| crosstalk | mV | 0.0074 | 0.0152 | 0.0195 | 0.0016 | chargeamp extracted |
+| range_ends |  | - | 1 | - | - | chargeamp extracted |
+| vp_settling | ns | 147.8 | 175.1 | 176.1 | 124.2 | schematic |
+| tap_settling | ns | 185 | 217.2 | 220.9 | 155.6 | schematic |
+| tree_resistance | kOhm | 3.974 | 18.76 | 8.905 | 2.314 | schematic |
+| decision_time | ns | 1.457 | 1.753 | 2.275 | 1.284 | schematic |
+| reset_gap | ns | 16.97 | 20.51 | 29.67 | 15.7 | schematic |
+| plate_gap | ns | 16.37 | 19.24 | 28.48 | 15.3 | schematic |
+| select_in_reset |  | 0 | 0 | 0 | 0 | schematic |
+| plate_edge_rise | ns | 59.35 | 64.94 | 66.45 | 53.78 | schematic |
+| plate_edge_fall | ns | 58.98 | 64.37 | 65.88 | 53.83 | schematic |
+| path_resistance | kOhm | 1.012 | 2.955 | 1.979 | 0.576 | schematic |
+| read_transfer | % | -0.8422 | -0.5096 | -1.666 | -1.217 | chargeamp extracted |
+| headroom_margin | mV | 77.24 | 52.01 | 50.41 | 56.92 | chargeamp extracted |
+| headroom_read_end | mV | -29.82 | 52.13 | -62.13 | -134.1 | chargeamp extracted |
+| tail_low | uA | 17.9 | 16.39 | 16.01 | 18.99 | chargeamp extracted |
+| tail_high | uA | 20.1 | 19.16 | 18.03 | 20.76 | chargeamp extracted |
+| boost_phase_margin | deg | 54.53 | 52.52 | 55.45 | 55.24 | chargeamp extracted |
+| dc_level_centred | mV | 3.039 | 2.248 | 3.485 | 2.35 | chargeamp extracted |
+| range_end_transfer | % | - | -1.041 | - | - | chargeamp extracted |
+| out_min | V | 1.243e-05 | 1.13e-05 | 1.172e-05 | 1.362e-05 | chargeamp extracted |
+| sum_leakage | pA | - | - | - | -170.3 | chargeamp extracted |
 
-In the same run, all 20 fixed-seed mismatch samples at slow_cold calibrated to within 20 mV of 5/8 VDD (dc_level_mismatch, mean 1.0), and the comparator offset over 20 samples at slow_cold had a sigma of 2.46 mV. The longest single testbench run took 214 s (calibration at slow_cold), and the 89 runs took 104 core-minutes.
+In the same run all 20 fixed-seed mismatch samples at slow_cold calibrated to within 20 mV of 5/8 VDD (dc_level_mismatch, mean 1.0), with DC errors from -5.85 to +5.79 mV (dc_level_spread, limit ±12 mV). The read transfer of the amplifier alone over 20 samples at slow_cold ran from -1.12 to +0.59 % (read_transfer_mismatch), and the comparator offset over 20 samples at slow_cold had a sigma of 2.57 mV. The drawn amplifier's own configuration gave an overshoot of 1.68 % at slow_cold (0.12, 0.07 and 0.04 % at tt, slow_hot and fast_hot) on its extracted netlist alone, with zero DRC errors and an LVS match. The lowest OUT of a channel run is the 0 V of power-up at every corner, so OUT never falls below VSS in a channel change. The supply current leaves out the logic, which runs in d_cosim, and is 75.0 uA at fast_hot, where the row does not bind.
 
 The limits of the rows are given in the following table.
 
@@ -104,16 +113,26 @@ The limits of the rows are given in the following table.
 | stability | at most 5 % | path_resistance | at most 5 kOhm |
 | startup | at most 2 us | read_transfer | ±2 % |
 | crosstalk (stretch) | ±0.5 mV | comparator_offset (sigma) | at most 3.5 mV |
+| headroom_margin, headroom_read_end | at least 50 mV | tail_low, tail_high | 16 to 24 uA |
+| boost_phase_margin | at least 45 degrees | dc_level_centred | ±5 mV |
+| range_end_transfer | ±5 % | out_min | at least -0.1 V |
+| sum_leakage | ±1440 pA | dc_level_spread | ±12 mV |
+
+headroom_read_end is missed at tt, slow_hot and fast_hot and stays open, as section 6 explains.
 
 ### 4.1 Waveforms
 
-The following figures show one run of the channel testbench at tt and at slow_cold, made by `make figures` (the `signoff sim` channel runs at those corners on the schematic, plotted by `tools/plot_channel.py`). EN rises at 1.5 us. The trials run from 4 to 10 us, and DONE rises with the final code at 10 us. The reads of the 2.2 pF sensor at 12 us and of the 2.0 pF sensors at 15 and 18 us each follow a channel change, and CLK stops low in the last read, which holds for 10 us.
+The following figures show the channel testbench's runs at tt and at slow_cold in the same CI run, plotted by `tools/plot_channel.py`. EN rises at 1.5 us, the trials run from 4 to 10 us, and DONE rises with the final code at 10 us. Reads follow on channel 1 (with and without 0.2 pF added to its sensor), then on channel 0 and channel 2, each after a channel change, and CLK stops low in the last read, which holds for 10 us.
 
 ![Channel at tt](figures/channel_tt.png)
 
 ![Channel at slow_cold](figures/channel_slow_cold.png)
 
-The short dips of OUT at each CLK rise come from the ADC's discharged 2 pF capacitor, which connects 50 ns after the rise while the reset is closed. After a channel change the newly selected pad joins the sum node while the plate is still falling, so OUT dips to about -0.1 V in that reset phase and recovers within the reset-only cycle that follows.
+The short dips of OUT at each CLK rise come from the ADC's discharged 2 pF capacitor, which connects 50 ns after the rise while the reset is closed.
+
+### 4.2 Crossed corners
+
+The shortest testbench of every block and the calibration and channel testbenches were also run at ten crossings of process, supply, temperature and passives that the specification's ranges allow. The crossings and their results are in the crossed-corner record (`doc/crossed.md`, written by `make crossed`).
 
 ## 5 Blocks
 
@@ -122,15 +141,19 @@ Each block is one SPICE subcircuit in `blocks/`. The reasons for the sizes stand
 | Block | Circuit |
 |---|---|
 | esd_pad | NMOS and PMOS with source and drain on the pad, gate and body on the rail, so only junctions face the pad |
-| mux4 | Per channel a T-switch of two transmission gates with its middle node held at vp while off, and a park pair to VSS whose middle node is pulled to VDD while the pad is selected |
+| mux4 | Per channel a T-switch of two transmission gates with its middle node held at vp while off, sum-side gates that turn on slowly, and a park pair to VSS whose middle node is pulled to VDD while the pad is selected |
 | drive | Inverter chain whose last stage drives the plate through a kit rppd resistor, for an edge of 50 to 70 ns that follows R across corners |
 | bias | Sum of a weak-inversion beta-multiplier current and a VGS/R current, weighted so that their process and temperature spreads cancel, with start-up |
-| chargeamp | Folded-cascode OTA with an NMOS pair and gain-boosted cascodes, Cf of 16 cap_cmim units, CMOS reset switch |
-| dac | String of 240 identical rppd units, two-level 64:1 transmission-gate tree, decoupled vp and tap |
-| comparator | StrongARM latch with an NMOS pair of 8 um² each, inverters and a NOR latch on its outputs |
+| chargeamp | Folded-cascode OTA with an NMOS pair and gain-boosted cascodes, Cf of 16 cap_cmim units in a common-centroid array with dummies, CMOS reset switch; drawn, 170 um by 315 um |
+| dac | String of 240 identical rppd units, two-level 64:1 transmission-gate tree, decoupled vp, and the comparator reference half a unit above the 5/8 VDD node |
+| comparator | StrongARM latch with an NMOS pair of 8 um² each behind rppd and cap_cmim input isolation, inverters and a NOR latch on its outputs |
 | phase | Non-overlap generator with MOS delays and a master-slave select register clocked by the reset |
 | dbuf | Two-inverter buffer for the logic pins |
 
 ## 6 Limitations
 
-The SAR logic runs in Icarus Verilog through d_cosim and draws no supply current in simulation, so the supply current leaves the logic out. The layout is not drawn yet, so every figure comes from the schematic with estimated wire loads and junction areas. The noise figure is a .noise estimate with the reset open, because ngspice has no periodic noise analysis. The open items of the sign-off are listed in `signoff/pending`.
+Only the charge amplifier is drawn. The other blocks are simulated as schematics with estimated wire loads and junction areas. The SAR logic runs in Icarus Verilog through d_cosim and draws no supply current in simulation, so the supply current leaves the logic out. The noise figure is a .noise estimate with the reset open, because ngspice has no periodic noise analysis.
+
+The output stage keeps 50 mV of saturation margin with OUT at 5/8 VDD at every corner, but not at the end of a read of a 3 pF sensor at tt, slow_hot and fast_hot, where OUT falls to 0.27 to 0.31 V while the NMOS cascode and mirror need about 0.32 to 0.37 V. The NMOS cascode then enters triode for the rest of that read and the gain falls. Reads of sensors up to 2.2 pF keep the margin.
+
+Magic in the installed kit counts each cap_cmim top plate to the substrate and adds an edge capacitance from the top plate to its own bottom plate. Both stay in the simulated netlist, so the extracted sum node carries about 40 fF and Cf about 19 fF more than drawn. The open items of the sign-off are listed in `signoff/pending`.
