@@ -95,7 +95,10 @@ The findings are listed in the following table.
      - CI budget
      - The drawn charge amplifier gets its layout key in the models
        configuration, and the analog configuration holds one short row.
-     - CI log (wall time); the layout step is pending
+     - CI log (wall time). The charge amplifier is drawn and has its layout
+       key in the models configuration, and its own analog configuration
+       holds the overshoot row. The 30 minute target is still missed (open
+       item ``runtime-longest``)
    * - R9
      - About 2 pF on vp behind 76 kOhm gives tau of at least 193 ns and 1.7 to
        2.2 mV of error at a strobe.
@@ -296,8 +299,10 @@ each.
      - rows that fail on the simulator
      - Every channel, calibration, range and crosstalk deck uses gear with
        reltol 1e-3 and a 4 ns step limit.
-     - the crossed-corner runs (``make crossed``) and the calibration at
-       slow_cold with a second seed set
+     - the crossed-corner runs (``make crossed``), in which no run stopped
+       at any crossing; a calibration at slow_cold with a second seed set
+       (``--seed 2``, the nominal run and three samples) finished too, but was
+       run before the 4 ns step limit and the smaller tap capacitor
    * - R30
      - After a channel change the new pad, parked at 0 V, joined the sum
        node at once and OUT fell to -0.34 V at fast_hot.

@@ -318,6 +318,9 @@ the corner named, on the schematic.
        saturation margin at 5/8 VDD fell to 35.5, 42.4 and 8.6 mV, the tail
        at the bottom of the DAC range to 15.86 uA at fs, and at ff and sf the
        NMOS boost loop had no gain left at the end of a 3 pF read
-       (``make crossed``). Every locked row was met at every crossing.
+       (``make crossed``). With fast MOS and wcs passives at 1.32 V and
+       85 C the tail fell to 15.17 uA, because the bias's rppd sits at its
+       high corner while the devices are fast, and the locked transfer row
+       read -5.61 %. Every other locked row was met at every crossing.
      - Not mended in this revision. Each miss is listed as open with its
        figure.

@@ -166,8 +166,9 @@ def markdown(results, command, stamp):
         "",
         "## 2 Results",
         "",
-        f"The figures below come from `{command}` on {stamp}, on the schematic with estimated wire "
-        "loads unless the row says otherwise. A row marked informative is set by the specification at "
+        f"The figures below come from `{command}` on {stamp}. Every testbench that holds the charge "
+        "amplifier simulates its extracted netlist, and the other blocks are schematics with estimated "
+        "wire loads. A row marked informative is set by the specification at "
         "other corners and is shown for reference. Each crossing's rows are listed in the following table.",
         "",
         "| Crossing | Row | Figure | Unit | Limit | Status |",

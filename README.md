@@ -39,6 +39,8 @@ The figures below come from `.ci/run` on a clean clone of commit 23039a5 with th
 
 The drawn amplifier passed the kit's DRC with zero errors and matched its schematic in LVS, and the planted layout fault (one Cf unit's top plate off sum) and the planted circuit fault (a short reset-phase delay) were both caught. The project's own rows were met in the same run except one. The least saturation margin at 5/8 VDD is 50.4 mV (slow_hot, limit 50), the tail stays between 16.0 and 20.8 uA at both range ends, the gain-boost loops keep at least 52.5 degrees of phase margin, and the comparator's offset sigma is 2.57 mV. The margin at the end of a 3 pF read (-134 mV at fast_hot) is out of reach for this output stage and is listed in `signoff/pending` with its analysis, as are the parts not built yet and the run-time aim. The datasheet lists every row at every corner.
 
+The shortest testbench of every block and the calibration and channel testbenches were also run at ten crossed corners (`make crossed`, record in `doc/crossed.md`). No run stopped on the simulator. Every locked row held at every crossing except the transfer with fast transistors and wcs passives at 1.32 V and 85 C (-5.61 % against ±5 %), where the bias's rppd at its high corner leaves the tail at 15.2 uA. Project margins were also missed at 1.08 V and 85 C with fast devices. These misses are not mended yet and are listed in `signoff/pending` with their figures.
+
 The charge amplifier as drawn is shown below (170 um by 315 um, Cf in the 6 by 6 array at the top with its ring of dummy units).
 
 ![Charge amplifier layout](doc/figures/chargeamp_layout.png)

@@ -132,7 +132,7 @@ The short dips of OUT at each CLK rise come from the ADC's discharged 2 pF capac
 
 ### 4.2 Crossed corners
 
-The shortest testbench of every block and the calibration and channel testbenches were also run at ten crossings of process, supply, temperature and passives that the specification's ranges allow. The crossings and their results are in the crossed-corner record (`doc/crossed.md`, written by `make crossed`).
+The shortest testbench of every block and the calibration and channel testbenches were also run at ten crossings of process, supply, temperature and passives that the specification's ranges allow. The crossings and their results are in the crossed-corner record (`doc/crossed.md`, written by `make crossed`). No run stopped on the simulator. Every row of the specification was met at every crossing except the transfer with fast transistors and wcs passives at 1.32 V and 85 C, -5.61 % against ±5 %, because the bias's rppd at its high corner leaves the tail at 15.2 uA and the read has not settled at 400 ns. The saturation margin at 5/8 VDD fell below 50 mV at 1.08 V and 85 C with fast devices (8.6 mV at sf), and the tail fell below 16 uA at fs there. These crossings are outside the specification's four corners and are listed as open.
 
 ## 5 Blocks
 
