@@ -43,7 +43,7 @@ Each dummy has its two plates joined by a tab outside its MIM (TopMetal1 and Met
 
 ## 4 Results
 
-The figures in the following table come from `signoff run signoff/chargeamp.toml -j 2 --out build/work/layout-run`, which ended SIGNOFF PASS in 139 s on two cores.
+The figures in the following table come from `signoff run signoff/chargeamp.toml -j 2`, which ended SIGNOFF PASS in 139 s on two cores.
 
 | Check | Result | Time (s) |
 |---|---|---|
