@@ -18,7 +18,7 @@ Every analog block is a hand-written SPICE subcircuit in `blocks/`, sized from t
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a clean clone of commit 23039a5 with the shared documents beside it, on 2026-12-20 (verdicts SIGNOFF PASS for `signoff/chargeamp.toml` and SIGNOFF OPEN for `signoff/laksense.toml`, 3033 s wall on 8 cores that also ran the crossed-corner runs). The charge amplifier is drawn, and every figure whose testbench holds it comes from its extracted netlist (capacitance only, with its parallel transistor units merged). The other blocks are schematics with estimated wire loads and junction areas. The specification's rows are listed in the following table, each with its worst value over the corners.
+The figures below come from `.ci/run` on a clean clone of commit 23039a5 with the shared documents beside it, on 2026-12-20 (verdicts SIGNOFF PASS for `signoff/chargeamp.toml` and SIGNOFF OPEN for `signoff/laksense.toml`, 3033 s wall on 8 cores that also ran the crossed-corner runs). The clean-clone run of commit 4d80421, whose circuits and testbenches are the same, printed the same figures in 2183 s wall (256.6 core-minutes, longest single run 489 s, a calibration at slow_cold), so the 30 minute and 300 s aims are still missed. The charge amplifier is drawn, and every figure whose testbench holds it comes from its extracted netlist (capacitance only, with its parallel transistor units merged). The other blocks are schematics with estimated wire loads and junction areas. The specification's rows are listed in the following table, each with its worst value over the corners.
 
 | Row | Limit | Worst | Corner | Netlist | Status |
 |---|---|---|---|---|---|
