@@ -36,8 +36,11 @@ REN   en_src   en   200
 RSEL0 sel0  0  200
 RSEL1 sel1  0  200
 
-.options method=gear reltol=1e-3
-.tran 4n {tstop} uic
+* The 1 TOhm shunt on every node carries at most 1.3 pA. Without it two of
+* 20 calibration runs on a second seed set stopped during the supply ramp
+* or a trial with 'timestep too small'.
+.options method=gear reltol=1e-3 klu rshunt=1e12
+.tran 10n {tstop} uic
 
 .control
 save v(out) v(xch.vp) v(xch.xcore.tap) v(done) v(en) v(strobe) v(cmp) v(vdd)

@@ -49,8 +49,11 @@ RSEL0 sel0_src sel0  200
 RSEL1 sel1_src sel1  200
 VADD  add      0  pwl(0 1 13.6u 1 13.602u 0)
 
-.options method=gear reltol=1e-3
-.tran 4n {tstop} uic
+* The 1 TOhm shunt on every node carries at most 1.3 pA. Without it two of
+* 20 calibration runs on a second seed set stopped during the supply ramp
+* or a trial with 'timestep too small'.
+.options method=gear reltol=1e-3 klu rshunt=1e12
+.tran 10n {tstop} uic
 
 .control
 save v(out) v(xch.vp) v(done) v(drvpad) v(xch.xcore.drv) v(xch.xcore.sum) v(clk)

@@ -38,8 +38,11 @@ VAGG  agg_src  0  pwl(0 0 {tstep} 0 {tstep + 5n} 0.2)
 RAGG  agg_src  agg  50
 CAGG  agg      sns2  2p
 
-.options method=gear reltol=1e-3
-.tran 4n {tstop} uic
+* The 1 TOhm shunt on every node carries at most 1.3 pA. Without it two of
+* 20 calibration runs on a second seed set stopped during the supply ramp
+* or a trial with 'timestep too small'.
+.options method=gear reltol=1e-3 klu rshunt=1e12
+.tran 10n {tstop} uic
 
 .control
 save v(out) v(done) v(vdd)

@@ -298,11 +298,11 @@ each.
        corner and on other mismatch seeds.
      - rows that fail on the simulator
      - Every channel, calibration, range and crosstalk deck uses gear with
-       reltol 1e-3 and a 4 ns step limit.
-     - the crossed-corner runs (``make crossed``), in which no run stopped
-       at any crossing; a calibration at slow_cold with a second seed set
-       (``--seed 2``, the nominal run and three samples) finished too, but was
-       run before the 4 ns step limit and the smaller tap capacitor
+       reltol 1e-3, the KLU solver, a 10 ns step limit and a 1 TOhm shunt
+       from every node to ground.
+     - a calibration at slow_cold with a second seed set (``--seed 2``), in
+       which the nominal run and all 20 samples finished; the crossed-corner
+       runs of the calibration and channel testbenches (``make crossed``)
    * - R30
      - After a channel change the new pad, parked at 0 V, joined the sum
        node at once and OUT fell to -0.34 V at fast_hot.

@@ -324,3 +324,45 @@ the corner named, on the schematic.
        read -5.61 %. Every other locked row was met at every crossing.
      - Not mended in this revision. Each miss is listed as open with its
        figure.
+
+5 Third revision
+================
+
+The failures met while the run time was brought within the aims are listed
+in the following table. The CPU times are those of single runs with the
+extracted amplifier at slow_cold, with three or four other runs on the
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Where
+     - Failure and cause
+     - Fix
+   * - channel testbenches
+     - The longest run took 489 s in CI (calibration at slow_cold) against
+       the 300 s aim, and CI took 36 minutes. Loading the devices was 82 %
+       of a run (50 of 61 s in the first 6 us at tt), nearly all of it the
+       600 PSP transistors, half of them in the DAC. Replacing every rppd by
+       an ideal resistor saved nothing. Between clock edges 40 % of the time
+       steps sat at the 4 ns limit, and each CLK rise, CLK fall and ADC
+       switching took 40 to 80 steps.
+     - KLU in place of the default sparse solver (293 s to 244 s), a 10 ns
+       step limit, and the ADC capacitor emptied through 1 kOhm instead of
+       10 Ohm (199 s in all). The DC errors stay within 0.06 mV and the
+       transfers within 0.07 % of the 4 ns figures of the CI run of 23039a5
+       at the four corners, and at slow_cold every trial decision and the
+       code are the same. A 20 ns limit gave no further gain, because the clock
+       and ADC edges set most steps. The range testbench runs once for each
+       end (120 to 150 s a run instead of 336 s).
+   * - calibration testbench
+     - With the 10 ns limit, 2 of 20 mismatch samples of a second seed set
+       (``--seed 2`` at slow_cold) stopped with 'timestep too small', one
+       during the supply ramp (0.34 us, with a singular-matrix warning in
+       the DAC string) and one in a trial (7.5 us). Both ran through at 4
+       and 8 ns, and the second also at 10 ns with the sparse solver, so the
+       exact sequence of time steps decided it.
+     - A 1 TOhm shunt from every node to ground (``rshunt``) in every channel
+       deck, which carries at most 1.3 pA. Both samples then ran through at
+       the 10 ns limit.

@@ -93,13 +93,13 @@ The test deck `equal_reads` in the project's test cases is the channel testbench
 
 ### 4.3 Range ends
 
-The range testbench moves the balance near both ends of the DAC range with a bench-only variant of the top level that places an offset source between vp and the amplifier input, and then reads sensor 0 with and without 0.2 pF. `signoff sim signoff/laksense.toml range --corner slow_cold --samples 0` on the schematic gives the figures in the following table.
+The range testbench moves the balance near one end of the DAC range with a bench-only variant of the top level that places an offset source between vp and the amplifier input, and then reads sensor 0 with and without 0.2 pF. Its deck parameter range_end selects the end, and the rows run it once for each end. `signoff sim signoff/laksense.toml range --corner slow_cold --samples 0` with the extracted amplifier gives the figures in the following table.
 
-| Figure | Low end | High end |
+| Figure | Low end (range_end 0) | High end (range_end 1) |
 |---|---|---|
-| Final code | 4 | 57 |
-| DC error (mV) | 2.86 | 3.24 |
-| Transfer error (%) | -0.33 | -0.45 |
+| Final code | 4 | 56 |
+| DC error (mV) | 3.94 | -0.22 |
+| Transfer error (%) | -0.82 | -0.96 |
 
 ## 5 Limits
 
@@ -111,17 +111,16 @@ The crosstalk figures of the mux testbench lie at the numerical floor of the run
 
 ## 6 Simulation
 
-The channel, calibration, range and crosstalk testbenches integrate with the gear method at reltol 1e-3 and the default step limit of 2 ns. With the trapezoidal method, runs beside the sign-off set (crossed corners, other mismatch seeds) stopped with 'timestep too small' in the reset phase. `signoff sim signoff/laksense.toml calibration --corner slow_cold --samples 3 --seed 2` ran the nominal and the three samples through, with DC errors of 1.34 mV and 0.74 to 6.04 mV (before the tap capacitor was reduced to 0.5 pF). The CPU times of single runs on the design machine, with other simulations sharing it, are given in the following table. They include the loading of the models.
+The channel, calibration, range and crosstalk testbenches integrate with the gear method at reltol 1e-3, with the KLU solver, a 10 ns step limit and a 1 TOhm shunt from every node to ground. Loading the roughly 600 PSP transistors is about 80 % of a run, and half of them are in the DAC, so the run time follows the number of time steps. The clock edges, the ADC's switching and the logic's outputs set most of them, about 340 steps in each CLK period at slow_cold, and a 20 ns step limit gave no gain over 10 ns. The ADC's capacitor is emptied through 1 kOhm, because a 10 Ohm switch there cost 9 % of a run in 20 ps steps. Without the shunt, 2 of 20 calibration runs of a second mismatch seed set stopped with 'timestep too small'.
 
-| Run | CPU time (s) |
-|---|---|
-| channel, tt | 421 |
-| channel, fast_hot | 503 |
-| channel, slow_cold | 483 |
-| calibration, tt | 320 |
-| calibration, slow_cold | 329 |
-| calibration, fast_hot | 400 |
-| range, slow_cold | 456 |
+The CPU times of the calibration testbench at slow_cold with the extracted amplifier, each with three or four other runs on the machine, are given in the following table for the settings that were tried.
 
-The same calibration run took 320 s at tt on a lightly loaded machine and 426 s on a busy one, so the figures depend on the load. These runs are over the 5 CPU minutes that the plan allows the longest run, and the extracted amplifier will add to them. Half of the channel's transistors are in the DAC (297 of about 630). In development runs of the calibration testbench at slow_cold, a step limit of 10 ns cut the run by a third but gave a wrong trial decision (code 48, 73.8 mV of DC error), so it was not taken, and the KLU solver and a trtol of 7 for the logic bridges gave no gain.
+| Solver | Step limit | ADC discharge | CPU time (s) | Code | DC error (mV) |
+|---|---|---|---|---|---|
+| sparse | 4 ns | 10 Ohm | 293 | 30 | 2.25 |
+| KLU | 4 ns | 10 Ohm | 244 | 30 | 2.25 |
+| KLU | 8 ns | 10 Ohm | 218 | 30 | 2.25 |
+| KLU | 10 ns | 1 kOhm | 199 | 30 | 2.29 |
+| KLU | 20 ns | 1 kOhm | 199 | 30 | 2.22 |
 
+`signoff sim signoff/laksense.toml calibration --corner slow_cold --samples 20 --seed 2` with the shunt ran the nominal and all 20 samples through, with DC errors of 2.28 mV and -5.03 to +7.88 mV. The range testbench runs once for each end of the DAC range, so no run holds two calibrations.
