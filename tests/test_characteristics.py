@@ -103,3 +103,29 @@ def test_missing_run_folder_fails(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text('[[spec]]\nname = "transfer"\nfigure = "channel.transfer_error_pct"\n')
     assert characteristics.main([str(values), "--run", str(tmp_path / "absent"), "--config", str(config)]) == 2
+
+
+def test_points_of_a_row_get_lines_of_their_own(tmp_path):
+    path = write(tmp_path, "range_end_transfer,slow_cold range_end=0,-0.82,%,schematic\n"
+                           "range_end_transfer,slow_cold range_end=1,-0.96,%,schematic\n")
+    text = characteristics.markdown(characteristics.read_values(path))
+    assert "| range_end_transfer (range_end=0) | % | - | -0.82 | - | - | schematic |" in text
+    assert "| range_end_transfer (range_end=1) | % | - | -0.96 | - | - | schematic |" in text
+
+
+def test_points_read_their_own_run_folders(tmp_path):
+    values = write(tmp_path, "range_ends,slow_cold range_end=1,1,,schematic\n")
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "range_ends"\nfigure = "range.end_in_window"\n')
+    folder = tmp_path / "run" / "spec" / "range" / "slow_cold_range_end_1"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* chargeamp, extracted by the project\n")
+    table = characteristics.label_from_runs(characteristics.read_values(values),
+                                            characteristics.row_benches(config), tmp_path / "run")
+    assert "| range_ends (range_end=1) |  | - | 1 | - | - | chargeamp extracted |" in characteristics.markdown(table)
+
+
+def test_garbled_point_fails(tmp_path):
+    path = write(tmp_path, "range_ends,slow_cold range_end,1,,schematic\n")
+    with pytest.raises(ValueError):
+        characteristics.read_values(path)

@@ -5,7 +5,9 @@
 """Turn signoff's spec/values.csv into a Markdown table, one row a figure
 and one column a corner, for the datasheet's characteristics. A dash marks a
 corner at which the row is not judged, and the last column says whether the
-figure was simulated with a drawn block extracted or on the schematic.
+figure was simulated with a drawn block extracted or on the schematic. A row
+run at several points of a deck parameter (its `at`) gets one line a point,
+named after the row and the point.
 
 A models configuration labels every figure as schematic while any block is
 schematic, so with --run the column is read instead from the netlist that
@@ -23,6 +25,24 @@ import tomllib
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 FIELDS = {"row", "where", "value", "unit", "netlist"}
 NETLISTS = {"layout": "extracted", "schematic": "schematic"}
+SETTING = re.compile(r"^(\w+)=([\w.+-]+)$")
+
+
+def split_where(where):
+    """Return (corner, settings) of a values.csv place, settings as [(name, value)].
+
+    None for a place that is no corner run (a mismatch sample or another corner).
+    """
+    words = where.split()
+    if not words or words[0] not in CORNERS or "sample" in words:
+        return None
+    settings = []
+    for word in words[1:]:
+        match = SETTING.match(word)
+        if not match:
+            raise ValueError(f"place {where!r} is neither a corner nor a corner with settings")
+        settings.append((match[1], match[2]))
+    return words[0], settings
 
 
 def read_values(path):
@@ -37,9 +57,16 @@ def read_values(path):
         if reader.fieldnames is None or not FIELDS <= set(reader.fieldnames):
             raise ValueError(f"{path}: expected columns {sorted(FIELDS)}")
         for line, record in enumerate(reader, start=2):
-            where = record["where"].strip()
-            if where not in CORNERS:
+            try:
+                place = split_where(record["where"].strip())
+            except ValueError as error:
+                raise ValueError(f"{path}:{line}: {error}")
+            if place is None:
                 continue
+            where, settings = place
+            name = record["row"]
+            if settings:
+                name += " (" + ", ".join(f"{key}={value}" for key, value in settings) + ")"
             try:
                 value = float(record["value"])
             except ValueError:
@@ -49,7 +76,8 @@ def read_values(path):
             netlist = record["netlist"].strip()
             if netlist not in NETLISTS:
                 raise ValueError(f"{path}:{line}: netlist {netlist!r} is neither layout nor schematic")
-            entry = table.setdefault(record["row"], {"unit": record["unit"], "netlists": set()})
+            entry = table.setdefault(name, {"unit": record["unit"], "netlists": set(),
+                                            "row": record["row"], "settings": settings})
             entry[where] = value
             entry["netlists"].add(NETLISTS[netlist])
     if not table:
@@ -77,9 +105,10 @@ def row_benches(config):
     return benches
 
 
-def extracted_cells(run, bench, corner):
+def extracted_cells(run, bench, corner, settings=()):
     """Cells that one run simulated from an extraction, from its cells.spice."""
-    path = pathlib.Path(run) / "spec" / bench / corner / "cells.spice"
+    folder = "_".join([corner, *(f"{key}_{value}" for key, value in settings)])
+    path = pathlib.Path(run) / "spec" / bench / folder / "cells.spice"
     text = path.read_text()
     cells = set()
     for line in text.splitlines():
@@ -90,13 +119,14 @@ def extracted_cells(run, bench, corner):
 
 
 def label_from_runs(table, benches, run):
-    for row, entry in table.items():
+    for entry in table.values():
+        row = entry["row"]
         if row not in benches:
             raise ValueError(f"row {row} is not in the configuration")
         found = set()
         for corner in CORNERS:
             if corner in entry:
-                found |= extracted_cells(run, benches[row], corner)
+                found |= extracted_cells(run, benches[row], corner, entry["settings"])
         entry["netlists"] = {f"{', '.join(sorted(found))} extracted"} if found else {"schematic"}
     return table
 
