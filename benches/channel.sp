@@ -156,14 +156,24 @@ repeat 5
     echo "read $&index: plate never rose"
     let ok = 0
   else
-    * OUT moves fast once the plate does, so its start is averaged over the
-    * 10 ns before the plate driver switches
+    * OUT moves fast once the plate does, so its start is the mean of three
+    * points over the 10 ns before the plate driver switches. An average
+    * over the window can find no time point in it at the 10 ns step limit.
     let t_flat = t_drv - 10e-9
+    let t_half = t_drv - 5e-9
     let t_read = t_e50 + 400e-9
+    let v_start  = -1
+    let v_middle = -1
+    let v_end    = -1
     let v_before = -1
     let v_after  = -1
     let v_plate  = -1
-    meas tran v_before avg v(out) from=$&t_flat to=$&t_drv > /dev/null
+    meas tran v_start find v(out) at=$&t_flat > /dev/null
+    meas tran v_middle find v(out) at=$&t_half > /dev/null
+    meas tran v_end find v(out) at=$&t_drv > /dev/null
+    if (v_start gt 0) & (v_middle gt 0) & (v_end gt 0)
+      let v_before = (v_start + v_middle + v_end) / 3
+    end
     meas tran v_after find v(out) at=$&t_read > /dev/null
     meas tran v_plate find v(drvpad) at=$&t_read > /dev/null
     if (v_before lt 0) | (v_after lt 0) | (v_plate lt 0)
@@ -248,9 +258,17 @@ if (t_rel0 gt 0) & (t_rel_done gt 0) & (reads eq 5)
   let t_flat0 = t_drvs[0] - 10e-9
   let t_flat1 = t_drvs[0]
   let t_read0 = t_edges[0] + 400e-9
-  meas tran quiet_before avg v(out) from=$&t_quiet0 to=$&t_quiet1 > /dev/null
+  let t_quiet_half = t_quiet1 - 5e-9
+  let t_flat_half = t_flat1 - 5e-9
+  meas tran quiet_start find v(out) at=$&t_quiet0 > /dev/null
+  meas tran quiet_middle find v(out) at=$&t_quiet_half > /dev/null
+  meas tran quiet_end find v(out) at=$&t_quiet1 > /dev/null
+  let quiet_before = (quiet_start + quiet_middle + quiet_end) / 3
   meas tran quiet_after find v(out) at=$&t_quiet2 > /dev/null
-  meas tran vp_before avg v(xch.vp) from=$&t_flat0 to=$&t_flat1 > /dev/null
+  meas tran vp_start find v(xch.vp) at=$&t_flat0 > /dev/null
+  meas tran vp_middle find v(xch.vp) at=$&t_flat_half > /dev/null
+  meas tran vp_end find v(xch.vp) at=$&t_flat1 > /dev/null
+  let vp_before = (vp_start + vp_middle + vp_end) / 3
   meas tran vp_after find v(xch.vp) at=$&t_read0 > /dev/null
   let drift_mv = (quiet_after - quiet_before) * 1000
   let vp_shift_mv = (vp_after - vp_before) * 1000

@@ -128,10 +128,19 @@ if t_done gt 0
     end
     if t_e50 gt 0
       let t_flat   = t_drv - 10e-9
+      let t_half   = t_drv - 5e-9
       let t_read   = t_e50 + 400e-9
+      let v_start  = -1
+      let v_middle = -1
+      let v_end    = -1
       let v_before = -1
       let v_after  = -1
-      meas tran v_before avg v(out) from=$&t_flat to=$&t_drv > /dev/null
+      meas tran v_start find v(out) at=$&t_flat > /dev/null
+      meas tran v_middle find v(out) at=$&t_half > /dev/null
+      meas tran v_end find v(out) at=$&t_drv > /dev/null
+      if (v_start gt 0) & (v_middle gt 0) & (v_end gt 0)
+        let v_before = (v_start + v_middle + v_end) / 3
+      end
       meas tran v_after find v(out) at=$&t_read > /dev/null
       if (v_before gt 0) & (v_after gt 0)
         let steps[read] = v_after - v_before

@@ -145,8 +145,8 @@ The findings are listed in the following table.
      - Tree switches are sized for both range ends at slow_cold, the tap is
        decoupled to match OUT, and kickback has a signed 3 mV line.
      - ``range`` testbench, the calibration with the balance moved near
-       both ends by an offset fixture (row ``range_ends`` at slow_cold,
-       ``code_low_end``, ``code_high_end``); ``comparator.kickback_mv``
+       one end by an offset fixture and run once for each end (row
+       ``range_ends`` at slow_cold, ``end_code``); ``comparator.kickback_mv``
    * - R15
      - With 10 pF on the tap, tap and vp were still 46 to 49 mV off at the
        first strobe.
@@ -256,7 +256,7 @@ each.
        resistance rises to about 35 kOhm at slow_cold and the tail is lowest.
      - transfer near the ends of the DAC range
      - The range testbench also reads with and without 0.2 pF at both ends.
-     - row ``range_end_transfer`` at slow_cold (within 5 %)
+     - row ``range_end_transfer`` at slow_cold at both ends (within 5 %)
    * - R25
      - EN times, read starts and the supply current window were typed twice,
        and ``cs_step_pf`` echoed a testbench constant.
