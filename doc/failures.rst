@@ -367,9 +367,8 @@ machine.
        deck, which carries at most 1.3 pA. Both samples then ran through at
        the 10 ns limit.
    * - channel and range testbenches
-     - With the 10 ns limit the channel testbench gave no figures at two
-       crossings (ff at 1.08 V and ss at 1.32 V, both at 85 C), because the
-       10 ns window of a start level held no time point and its average
-       failed.
+     - With the 10 ns limit the channel testbench gave no figures at four
+       of the five crossings at 85 C, because the 10 ns window of a start
+       level held no time point and its average failed.
      - Each 10 ns start level is the mean of three points found at the
        window's start, middle and end, which ngspice interpolates.
