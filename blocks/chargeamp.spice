@@ -16,9 +16,9 @@ XMI2  enb   en    VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 * XM1 pushes its gate charge into vp, which the DAC restores only slowly, so
 * a larger pair makes OUT creep after the 400 ns point.
 XMNB  ibn   ibn   VSS   VSS  sg13_lv_nmos  w=1.5u  l=3u    m=4   $ gm/ID 18 (gm/ID table, L 2u, tt), 0.5 uA a unit; L 3u for output resistance
-XMN0  tail  ibn   VSS   VSS  sg13_lv_nmos  w=1.5u  l=3u    m=35  $ 35:4 of ibn keeps the tail above 16 uA at the bottom code at slow_hot
-XM1   f1    inp   tail  VSS  sg13_lv_nmos  w=14u   l=1u          $ gm/ID 20 at L 1u (gm/ID table, tt): 9.5 uA at 0.69 uA/um
-XM2   f2    sum   tail  VSS  sg13_lv_nmos  w=14u   l=1u          $ 14 um^2 of gate on sum for low leakage
+XMN0  tail  ibn   VSS   VSS  sg13_lv_nmos  w=1.5u  l=3u    m=35  $ 35:4 of ibn keeps the tail above 16 uA at the bottom code at slow_cold
+XM1   f1    inp   tail  VSS  sg13_lv_nmos  w=14u   l=0.8u        $ gm/ID 21 at L 0.8u (op, tt): 9.3 uA, short for less gate charge into vp
+XM2   f2    sum   tail  VSS  sg13_lv_nmos  w=14u   l=0.8u        $ 11 um^2 of gate on sum for low leakage
 
 * ==============================================================================
 * Folding sources and cascodes
@@ -27,6 +27,8 @@ XM2   f2    sum   tail  VSS  sg13_lv_nmos  w=14u   l=1u          $ 14 um^2 of ga
 * at the tail current in both directions and neither cascode branch empties.
 * The cascodes are short, which keeps their poles far above the unity-gain
 * frequency with the reset closed and only the wire on OUT.
+* XM8 is drawn as one finger. In 4 um fingers its VT is about 35 mV higher,
+* which leaves XMG1 short of its margin with slow NMOS and fast PMOS at 85 C.
 XM3   f1    vbp   VDD   VDD  sg13_lv_pmos  w=6u    l=1u    m=21  $ gm/ID 20 at L 1u (gm/ID table, tt): low VDSAT for 50 mV of margin at 1.08 V
 XM4   f2    vbp   VDD   VDD  sg13_lv_pmos  w=6u    l=1u    m=21  $ 21:2 of XMB2, about 1.1 to 1.2 times the tail
 XM5   a     vbpc  f1    VDD  sg13_lv_pmos  w=3u    l=0.5u  m=12  $ gm/ID 20 at L 0.5u (gm/ID table, tt): short for a fast mirror pole
@@ -53,14 +55,14 @@ XM10  b2    a     VSS   VSS  sg13_lv_nmos  w=8u    l=1u
 * a long device in triode, which keeps the folding sources at VDSAT plus at
 * least 50 mV, and q2 comes from a second replica.
 XMB1  t1    ibn   VSS   VSS  sg13_lv_nmos  w=1.5u  l=3u    m=4   $ four units of XMNB, 2 uA; area for the matching of the folding ratio
-XMBC  vbp   inp   t1    VSS  sg13_lv_nmos  w=2.8u  l=1u          $ XM1 at its current density, so t1 tracks the tail node
+XMBC  vbp   inp   t1    VSS  sg13_lv_nmos  w=2.8u  l=0.8u        $ XM1 at its current density, so t1 tracks the tail node
 XMB2  vbp   vbp   VDD   VDD  sg13_lv_pmos  w=6u    l=1u    m=2   $ two units of XM3, area for the matching of the folding ratio
-XMB3  vbpc  ibn   VSS   VSS  sg13_lv_nmos  w=1u    l=2u    m=1   $ one unit of ibn at the same W/L, about 0.5 uA
+XMB3  vbpc  ibn   VSS   VSS  sg13_lv_nmos  w=1.5u  l=3u    m=1   $ one unit of the ibn mirror, so its share of ibn holds over the corners
 XMB4  vbpc  vbpc  q1    VDD  sg13_lv_pmos  w=1.5u  l=0.5u        $ XM5 at about its current density
-XMB5  q1    vbpc  VDD   VDD  sg13_lv_pmos  w=0.5u  l=4.1u        $ in triode, sets the VSD of XM3 and XM4
+XMB5  q1    vbpc  VDD   VDD  sg13_lv_pmos  w=0.74u l=4.1u        $ in triode, sets the VSD of XM3 and XM4, its width splits VDD - OUT with XM6 at 1.08 V
 XMB6  vbnc  vbp   VDD   VDD  sg13_lv_pmos  w=1u    l=1u    m=1   $ a twelfth of XMB2, about 0.2 uA
-XMB7  vbnc  vbnc  q2    VSS  sg13_lv_nmos  w=0.3u  l=2u          $ diode that biases XMB8
-XMB8  q2    vbnc  VSS   VSS  sg13_lv_nmos  w=0.25u l=24u         $ in triode, sets q2 and with it the VDS of XM10
+XMB7  vbnc  vbnc  q2    VSS  sg13_lv_nmos  w=0.3u  l=8u          $ long diode, so q2 rises less with temperature than XMB8 alone sets it
+XMB8  q2    vbnc  VSS   VSS  sg13_lv_nmos  w=0.25u l=31.1u       $ in triode, sets q2 and with it the VDS of XM10
 
 * ==============================================================================
 * NMOS cascode boost
@@ -69,10 +71,10 @@ XMB8  q2    vbnc  VSS   VSS  sg13_lv_nmos  w=0.25u l=24u         $ in triode, se
 * are boosted to keep 60 dB of gain from 0.35 V to 0.75 V at slow_cold. This
 * loop holds b2 at q2 with a PMOS pair, which works with inputs near 0.2 V.
 XMG0  gs    vbp   VDD   VDD  sg13_lv_pmos  w=2u    l=1u          $ a sixth of XMB2, about 0.4 uA
-XMG1  g8    b2    gs    VDD  sg13_lv_pmos  w=0.3u  l=2u          $ gm/ID 11 at L 2u (gm/ID table, tt): high VSG leaves room for g8 at slow_cold
-XMG2  gd8   q2    gs    VDD  sg13_lv_pmos  w=0.3u  l=2u
-XMG3  gd8   gd8   VSS   VSS  sg13_lv_nmos  w=0.3u  l=4u          $ long, so the diode keeps 50 mV above VDSAT at fast_hot
-XMG4  g8    gd8   VSS   VSS  sg13_lv_nmos  w=0.3u  l=4u
+XMG1  g8    b2    gs    VDD  sg13_lv_pmos  w=0.3u  l=3.5u        $ gm/ID 9 at L 3.5u (op, tt): VSG above VGS(XM8) by VDSAT and 50 mV at sf, 1.08 V, 85 C
+XMG2  gd8   q2    gs    VDD  sg13_lv_pmos  w=0.3u  l=3.5u
+XMG3  gd8   gd8   VSS   VSS  sg13_lv_nmos  w=0.3u  l=6u          $ long, so the diode keeps 50 mV above VDSAT with fast NMOS at 85 C
+XMG4  g8    gd8   VSS   VSS  sg13_lv_nmos  w=0.3u  l=6u
 XCG8  g8    VSS   cap_cmim  w=5u  l=5u                           $ 37.5 fF at 1.5 fF/um^2, lowers the loop's unity gain for phase margin
 
 * ==============================================================================
@@ -82,13 +84,13 @@ XCG8  g8    VSS   cap_cmim  w=5u  l=5u                           $ 37.5 fF at 1.
 * output drives XM6 so that f2 is held at f1.
 XMF1  VDD   f2    lf2   VSS  sg13_lv_nmos  w=0.3u  l=3u          $ long for a large VGS, so hs leaves room for XMH0 at slow_cold
 XMF2  VDD   f1    lf1   VSS  sg13_lv_nmos  w=0.3u  l=3u
-XMF3  lf2   ibn   VSS   VSS  sg13_lv_nmos  w=0.5u  l=2u          $ half a unit of ibn at L 2u, about 0.25 uA
-XMF4  lf1   ibn   VSS   VSS  sg13_lv_nmos  w=0.5u  l=2u
+XMF3  lf2   ibn   VSS   VSS  sg13_lv_nmos  w=1u    l=2u          $ a unit of ibn at L 2u, about 0.5 uA, for a large VGS of XMF1 and a fast follower
+XMF4  lf1   ibn   VSS   VSS  sg13_lv_nmos  w=1u    l=2u
 XMH0  hs    vbp   VDD   VDD  sg13_lv_pmos  w=2u    l=1u          $ a sixth of XMB2, about 0.4 uA
 XMH1  g6    lf2   hs    VDD  sg13_lv_pmos  w=3u    l=1u          $ gm/ID 26 at L 1u (gm/ID table, tt): low VSG for the headroom of XMH0
 XMH2  gd6   lf1   hs    VDD  sg13_lv_pmos  w=3u    l=1u
-XMH3  gd6   gd6   VSS   VSS  sg13_lv_nmos  w=0.3u  l=4u          $ long, so the diode keeps 50 mV above VDSAT at fast_hot
-XMH4  g6    gd6   VSS   VSS  sg13_lv_nmos  w=0.3u  l=4u
+XMH3  gd6   gd6   VSS   VSS  sg13_lv_nmos  w=0.3u  l=6u          $ long, so the diode keeps 50 mV above VDSAT with fast NMOS at 85 C
+XMH4  g6    gd6   VSS   VSS  sg13_lv_nmos  w=0.3u  l=6u
 
 * ==============================================================================
 * Reset switch

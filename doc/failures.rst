@@ -372,3 +372,42 @@ machine.
        level held no time point and its average failed.
      - Each 10 ns start level is the mean of three points found at the
        window's start, middle and end, which ngspice interpolates.
+   * - chargeamp at crossed corners
+     - The least margin at 5/8 VDD was 8.6 mV at sf, 1.08 V, 85 C (XMG1),
+       where the schematic showed 43 mV. The output NMOS was drawn in 4 um
+       fingers, and the kit gives such narrow fingers about 37 mV more VT,
+       which raises g8 against the boost amplifier's input.
+     - XM8 is drawn as one 16 um finger, and XMG1 and XMG2 are 3.5 um long,
+       which raises their VSG over VGS of XM8.
+   * - chargeamp bias
+     - XMB3, at another length than the ibn mirror, took 0.72 of a unit of
+       ibn at slow_cold and 0.98 at ff, 1.08 V, 85 C, which raised the VSD of
+       XM3 at fast and hot corners.
+     - XMB3 is one unit of the ibn mirror (1.5/3 um).
+   * - bias
+     - The tail fell to 15.2 uA with fast MOS and wcs passives at 1.32 V and
+       85 C and to 15.9 uA at fs, 1.08 V, 85 C, while it reached 23.6 uA at
+       ss, 1.08 V, -40 C with bcs passives. The threshold-referenced current
+       is lowest at fast and hot corners.
+     - The output takes three units of the PTAT current instead of two, and
+       R1 and R2 are longer, so that slow_cold keeps 16 uA. The tail then
+       spans 16.1 to 23.1 uA over the four corners and ten crossings. Only
+       rppd differs between slow_cold and ss at -40 C with bcs passives, and
+       these two alone span a ratio of 1.44 of the 1.5 that 16 to 24 uA
+       allow.
+   * - chargeamp boost loops
+     - Followers 0.15 um wide gave XMH0 its room but cut the PMOS boost
+       loop's phase margin from 52.5 to 48.1 degrees at slow_cold.
+     - XMF3 and XMF4 sink a whole unit of ibn (0.5 uA) instead, and the
+       followers keep their width.
+   * - chargeamp read end
+     - The larger tail at hot corners lowered the margin at the end of a
+       3 pF read from -134.1 to -146.9 mV at fast_hot.
+     - The q2 replica was reshaped (XMB7 8 um long, XMB8 31.1 um), so q2
+       rises less with temperature. The margin is -130.3 mV at fast_hot.
+   * - channel at ff, wcs, 1.32 V, 85 C
+     - After the margins were mended the read there still lost 2.18 %,
+       because XM1 pushes its gate charge into vp during the plate edge,
+       which the DAC restores only slowly.
+     - The input pair and XMBC are 0.8 um long. The read transfer there is
+       -1.85 % and the channel's transfer -3.46 %.

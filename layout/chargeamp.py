@@ -15,32 +15,33 @@ import gdstk
 # PCell. Units of one group share w and l, are interleaved about the group's
 # centre and get one dummy at each end. Rows are stacked from the bottom, and
 # a group named with /2 is folded into two rows of alternate units. The pair
-# is split in four for an ABAB BABA centroid, the bottom mirror and the output
-# NMOS into 4 um units, and the reset switch into units no taller than the
-# folding sources.
+# is split in four for an ABAB BABA centroid, the bottom mirror into 4 um
+# units, and the reset switch into units no taller than the folding sources.
+# The output NMOS stays one 16 um finger, because narrower fingers raise its
+# VT and take the margin of XMG1 at 85 C with slow NMOS and fast PMOS.
 
 DEVICES = [
     # name    type    drain   gate    source  w      l      m   split  row  group
     ("XMI2",  "nmos", "enb",  "en",   "VSS",  0.5,   0.13,  1,  1,     0,   "logic"),
     ("XME1",  "nmos", "ibn",  "enb",  "VSS",  0.5,   0.13,  1,  1,     0,   "logic"),
     ("XME4",  "nmos", "vbnc", "enb",  "VSS",  0.5,   0.13,  1,  1,     0,   "logic"),
-    ("XMB7",  "nmos", "vbnc", "vbnc", "q2",   0.3,   2,     1,  1,     0,   "replica"),
-    ("XMB8",  "nmos", "q2",   "vbnc", "VSS",  0.25,  24,    1,  1,     0,   "triode"),
+    ("XMB7",  "nmos", "vbnc", "vbnc", "q2",   0.3,   8,     1,  1,     0,   "replica"),
+    ("XMB8",  "nmos", "q2",   "vbnc", "VSS",  0.25,  31.1,  1,  1,     0,   "triode"),
 
     ("XMNB",  "nmos", "ibn",  "ibn",  "VSS",  1.5,   3,     4,  1,     1,   "mirror/2"),
     ("XMN0",  "nmos", "tail", "ibn",  "VSS",  1.5,   3,     35, 1,     1,   "mirror/2"),
     ("XMB1",  "nmos", "t1",   "ibn",  "VSS",  1.5,   3,     4,  1,     1,   "mirror/2"),
-    ("XMB3",  "nmos", "vbpc", "ibn",  "VSS",  1,     2,     1,  1,     1,   "bias"),
+    ("XMB3",  "nmos", "vbpc", "ibn",  "VSS",  1.5,   3,     1,  1,     1,   "bias"),
 
-    ("XMG3",  "nmos", "gd8",  "gd8",  "VSS",  0.3,   4,     1,  1,     2,   "boost"),
-    ("XMG4",  "nmos", "g8",   "gd8",  "VSS",  0.3,   4,     1,  1,     2,   "boost"),
+    ("XMG3",  "nmos", "gd8",  "gd8",  "VSS",  0.3,   6,     1,  1,     2,   "boost"),
+    ("XMG4",  "nmos", "g8",   "gd8",  "VSS",  0.3,   6,     1,  1,     2,   "boost"),
     ("XME5",  "nmos", "g8",   "enb",  "VSS",  0.5,   0.13,  1,  1,     2,   "off"),
-    ("XM8",   "nmos", "out",  "g8",   "b2",   16,    0.5,   1,  4,     2,   "output"),
+    ("XM8",   "nmos", "out",  "g8",   "b2",   16,    0.5,   1,  1,     2,   "output"),
     ("XM9",   "nmos", "a",    "a",    "VSS",  8,     1,     1,  2,     2,   "sink"),
     ("XM10",  "nmos", "b2",   "a",    "VSS",  8,     1,     1,  2,     2,   "sink"),
 
-    ("XMG1",  "pmos", "g8",   "b2",   "gs",   0.3,   2,     1,  1,     3,   "boost"),
-    ("XMG2",  "pmos", "gd8",  "q2",   "gs",   0.3,   2,     1,  1,     3,   "boost"),
+    ("XMG1",  "pmos", "g8",   "b2",   "gs",   0.3,   3.5,   1,  1,     3,   "boost"),
+    ("XMG2",  "pmos", "gd8",  "q2",   "gs",   0.3,   3.5,   1,  1,     3,   "boost"),
     ("XMG0",  "pmos", "gs",   "vbp",  "VDD",  2,     1,     1,  1,     3,   "tail"),
     ("XMB6",  "pmos", "vbnc", "vbp",  "VDD",  1,     1,     1,  1,     3,   "replica"),
     ("XM3",   "pmos", "f1",   "vbp",  "VDD",  6,     1,     21, 1,     3,   "source"),
@@ -58,18 +59,18 @@ DEVICES = [
     ("XME3",  "pmos", "vbpc", "en",   "VDD",  0.5,   0.13,  1,  1,     4,   "logic"),
     ("XM5",   "pmos", "a",    "vbpc", "f1",   3,     0.5,   12, 1,     4,   "cascode"),
     ("XMB4",  "pmos", "vbpc", "vbpc", "q1",   1.5,   0.5,   1,  1,     4,   "replica"),
-    ("XMB5",  "pmos", "q1",   "vbpc", "VDD",  0.5,   4.1,   1,  1,     4,   "triode"),
+    ("XMB5",  "pmos", "q1",   "vbpc", "VDD",  0.74,  4.1,   1,  1,     4,   "triode"),
 
     ("XMR1",  "nmos", "sum",  "rst",  "out",  4,     0.13,  1,  2,     5,   "reset"),
-    ("XMH3",  "nmos", "gd6",  "gd6",  "VSS",  0.3,   4,     1,  1,     5,   "boost"),
-    ("XMH4",  "nmos", "g6",   "gd6",  "VSS",  0.3,   4,     1,  1,     5,   "boost"),
-    ("XMF3",  "nmos", "lf2",  "ibn",  "VSS",  0.5,   2,     1,  1,     5,   "sink"),
-    ("XMF4",  "nmos", "lf1",  "ibn",  "VSS",  0.5,   2,     1,  1,     5,   "sink"),
+    ("XMH3",  "nmos", "gd6",  "gd6",  "VSS",  0.3,   6,     1,  1,     5,   "boost"),
+    ("XMH4",  "nmos", "g6",   "gd6",  "VSS",  0.3,   6,     1,  1,     5,   "boost"),
+    ("XMF3",  "nmos", "lf2",  "ibn",  "VSS",  1,     2,     1,  1,     5,   "sink"),
+    ("XMF4",  "nmos", "lf1",  "ibn",  "VSS",  1,     2,     1,  1,     5,   "sink"),
     ("XMF1",  "nmos", "VDD",  "f2",   "lf2",  0.3,   3,     1,  1,     5,   "follower"),
     ("XMF2",  "nmos", "VDD",  "f1",   "lf1",  0.3,   3,     1,  1,     5,   "follower"),
-    ("XMBC",  "nmos", "vbp",  "inp",  "t1",   2.8,   1,     1,  1,     5,   "cascode"),
-    ("XM1",   "nmos", "f1",   "inp",  "tail", 14,    1,     1,  4,     5,   "pair"),
-    ("XM2",   "nmos", "f2",   "sum",  "tail", 14,    1,     1,  4,     5,   "pair"),
+    ("XMBC",  "nmos", "vbp",  "inp",  "t1",   2.8,   0.8,   1,  1,     5,   "cascode"),
+    ("XM1",   "nmos", "f1",   "inp",  "tail", 14,    0.8,   1,  4,     5,   "pair"),
+    ("XM2",   "nmos", "f2",   "sum",  "tail", 14,    0.8,   1,  4,     5,   "pair"),
 ]
 
 # Other capacitors, drawn above the rows
