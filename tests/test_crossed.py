@@ -93,3 +93,23 @@ def test_missing_log_fails(tmp_path):
     code = crossed.main(["stability", "--out", str(tmp_path), "--doc", str(tmp_path / "crossed.md"),
                          "--crossings", "ff_lv_hot", "--from-logs", "--run-of", "today"])
     assert code == 2
+
+
+def test_rows_with_deck_settings_keep_them():
+    text = ("row headroom_margin_low_supply, met on the schematic: 58.7 mV (at least 50) "
+            "at ff_lv_hot vdd=1.08\n"
+            "row range_end_transfer, missed on the schematic: -5.5 % (at least -5, at most 5) "
+            "at ss_hv_cold range_end=1; 2 values from -5.5 to -0.8, 1 outside\n")
+    rows = {entry["row"]: entry for entry in crossed.parse_rows(text)}
+    low = rows["headroom_margin_low_supply (vdd=1.08)"]
+    assert low["where"] == "ff_lv_hot" and float(low["value"]) == pytest.approx(58.7)
+    end = rows["range_end_transfer (range_end=1)"]
+    assert end["status"] == "missed" and float(end["value"]) == pytest.approx(-5.5)
+    first = crossed.parse_rows(text.splitlines()[0])
+    table = crossed.judge(first, {"headroom_margin_low_supply": ["fast_hot"]}, "ff_lv_hot")
+    assert table[0]["status"].startswith("met, informative")
+
+
+def test_garbled_setting_fails():
+    with pytest.raises(ValueError):
+        crossed.parse_rows("row range_ends, met on the schematic: 1 (at least 1) at slow_cold range_end\n")

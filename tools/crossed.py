@@ -39,7 +39,8 @@ CROSSINGS = [
 
 ROW_LINE = re.compile(
     r"^row (?P<row>[\w.-]+), (?P<status>met|missed)(?: on the (?P<netlist>[\w ]+?))?: "
-    r"(?P<value>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>\S+)$")
+    r"(?P<value>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>[^\s;]+)"
+    r"(?P<settings>(?: \w+=[^\s;]+)*)(?:; \d+ values from \S+ to \S+(?:, \d+ outside)?)?$")
 UNMEASURED_LINE = re.compile(r"^row (?P<row>[\w.-]+), not measured: (?P<reason>.*)$")
 OTHER_ROW_LINE = re.compile(r"^row (?P<row>[\w.-]+), ")
 
@@ -102,6 +103,10 @@ def parse_rows(text):
             entry = match.groupdict()
             float(entry["value"])
             entry["unit"] = entry["unit"] or ""
+            settings = entry.pop("settings").split()
+            entry["base"] = entry["row"]
+            if settings:
+                entry["row"] += " (" + ", ".join(settings) + ")"
             rows.append(entry)
             continue
         match = UNMEASURED_LINE.match(line)
@@ -137,7 +142,7 @@ def judge(rows, corners_of_row, crossing):
     table = []
     for entry in rows:
         status = entry["status"]
-        bound = corners_of_row.get(entry["row"])
+        bound = corners_of_row.get(entry.get("base", entry["row"]))
         if entry["status"] != "not measured" and entry["where"] != crossing:
             raise ValueError(f"row {entry['row']} was judged at {entry['where']}, not {crossing}")
         if bound and status != "not measured":

@@ -21,20 +21,20 @@ Each crossing is a corner that the specification's ranges allow but the sign-off
 
 ## 2 Results
 
-The figures below come from `python3 tools/crossed.py stability boost headroom read noise startup dac comparator drive mux phase leakage calibration channel` on 2026-12-20, commit 23039a5 (runs started with the sign-off of that commit, on 8 shared cores). Every testbench that holds the charge amplifier simulates its extracted netlist, and the other blocks are schematics with estimated wire loads. A row marked informative is set by the specification at other corners and is shown for reference. Each crossing's rows are listed in the following table.
+The figures below come from `python3 tools/crossed.py stability boost headroom read noise startup dac comparator drive mux phase leakage calibration channel` on 2026-12-20, commit 2000e72. Every testbench that holds the charge amplifier simulates its extracted netlist, and the other blocks are schematics with estimated wire loads. A row marked informative is set by the specification at other corners and is shown for reference. Each crossing's rows are listed in the following table.
 
 | Crossing | Row | Figure | Unit | Limit | Status |
 |---|---|---|---|---|---|
-| ss_hv_cold | dc_level | 1.0865 | mV | at least -20, at most 20 | met |
-| ss_hv_cold | cal_time | 9.50043 | us | at most 10 | met |
-| ss_hv_cold | transfer | -0.770835 | % | at least -5, at most 5 | met |
-| ss_hv_cold | noise | 108.048 | uV | at most 300 | met |
-| ss_hv_cold | droop | 0.3049 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
-| ss_hv_cold | supply_current | 68.8314 | uA | at most 70 | met, informative (the row binds at tt) |
+| ss_hv_cold | dc_level | 0.5937 | mV | at least -20, at most 20 | met |
+| ss_hv_cold | cal_time | 9.50045 | us | at most 10 | met |
+| ss_hv_cold | transfer | -0.802825 | % | at least -5, at most 5 | met |
+| ss_hv_cold | noise | 104.117 | uV | at most 300 | met |
+| ss_hv_cold | droop | 0.3199 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
+| ss_hv_cold | supply_current | 68.6891 | uA | at most 70 | met, informative (the row binds at tt) |
 | ss_hv_cold | function_tt | 1 |  | at least 1 | met, informative (the row binds at tt) |
 | ss_hv_cold | function | 1 |  | at least 1 | met |
-| ss_hv_cold | stability | 0.124045 | % | at most 5 | met |
-| ss_hv_cold | startup | 0.738828 | us | at most 2 | met |
+| ss_hv_cold | stability | 0.0980235 | % | at most 5 | met |
+| ss_hv_cold | startup | 0.767661 | us | at most 2 | met |
 | ss_hv_cold | vp_settling | 171.578 | ns | at most 250 | met |
 | ss_hv_cold | tap_settling | 216.053 | ns | at most 250 | met |
 | ss_hv_cold | tree_resistance | 4.41677 | kOhm | at most 40 | met |
@@ -45,25 +45,25 @@ The figures below come from `python3 tools/crossed.py stability boost headroom r
 | ss_hv_cold | plate_edge_rise | 64.3779 | ns | at least 50, at most 70 | met |
 | ss_hv_cold | plate_edge_fall | 63.8478 | ns | at least 50, at most 70 | met |
 | ss_hv_cold | path_resistance | 1.0728 | kOhm | at most 5 | met |
-| ss_hv_cold | read_transfer | -0.558832 | % | at least -2, at most 2 | met |
-| ss_hv_cold | headroom_margin | 60.48 | mV | at least 50 | met |
-| ss_hv_cold | headroom_read_end | 60.11 | mV | at least 50 | met |
-| ss_hv_cold | tail_low | 18.41 | uA | at least 16, at most 24 | met |
-| ss_hv_cold | tail_high | 21.008 | uA | at least 16, at most 24 | met |
-| ss_hv_cold | boost_phase_margin | 50.7943 | deg | at least 45 | met |
-| ss_hv_cold | dc_level_centred | 1.0865 | mV | at least -5, at most 5 | met |
-| ss_hv_cold | out_min | 1.38108e-05 | V | at least -0.1 | met |
-| ss_hv_cold | sum_leakage | -23.0333 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
-| ss_hv_hot | dc_level | 3.3446 | mV | at least -20, at most 20 | met |
+| ss_hv_cold | read_transfer | -0.576221 | % | at least -2, at most 2 | met |
+| ss_hv_cold | headroom_margin | 60.46 | mV | at least 50 | met |
+| ss_hv_cold | headroom_read_end | 60 | mV | at least 50 | met |
+| ss_hv_cold | tail_low | 18.147 | uA | at least 16, at most 24 | met |
+| ss_hv_cold | tail_high | 20.721 | uA | at least 16, at most 24 | met |
+| ss_hv_cold | boost_phase_margin | 55.1922 | deg | at least 45 | met |
+| ss_hv_cold | dc_level_centred | 0.5937 | mV | at least -5, at most 5 | met |
+| ss_hv_cold | out_min | 3.44771e-05 | V | at least -0.1 | met |
+| ss_hv_cold | sum_leakage | -22.7656 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
+| ss_hv_hot | dc_level | 3.0721 | mV | at least -20, at most 20 | met |
 | ss_hv_hot | cal_time | 9.50042 | us | at most 10 | met |
-| ss_hv_hot | transfer | -2.99891 | % | at least -5, at most 5 | met |
-| ss_hv_hot | noise | 143.946 | uV | at most 300 | met |
-| ss_hv_hot | droop | -0.7848 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
-| ss_hv_hot | supply_current | 68.5624 | uA | at most 70 | met, informative (the row binds at tt) |
+| ss_hv_hot | transfer | -1.96352 | % | at least -5, at most 5 | met |
+| ss_hv_hot | noise | 139.392 | uV | at most 300 | met |
+| ss_hv_hot | droop | -0.4448 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
+| ss_hv_hot | supply_current | 70.5017 | uA | at most 70 | missed, informative (the row binds at tt) |
 | ss_hv_hot | function_tt | 1 |  | at least 1 | met, informative (the row binds at tt) |
 | ss_hv_hot | function | 1 |  | at least 1 | met |
-| ss_hv_hot | stability | 0.0580534 | % | at most 5 | met |
-| ss_hv_hot | startup | 0.821356 | us | at most 2 | met |
+| ss_hv_hot | stability | 0.0630498 | % | at most 5 | met |
+| ss_hv_hot | startup | 0.828103 | us | at most 2 | met |
 | ss_hv_hot | vp_settling | 174.373 | ns | at most 250 | met |
 | ss_hv_hot | tap_settling | 220.152 | ns | at most 250 | met |
 | ss_hv_hot | tree_resistance | 4.25904 | kOhm | at most 40 | met |
@@ -74,25 +74,25 @@ The figures below come from `python3 tools/crossed.py stability boost headroom r
 | ss_hv_hot | plate_edge_rise | 65.8861 | ns | at least 50, at most 70 | met |
 | ss_hv_hot | plate_edge_fall | 65.3584 | ns | at least 50, at most 70 | met |
 | ss_hv_hot | path_resistance | 1.01176 | kOhm | at most 5 | met |
-| ss_hv_hot | read_transfer | -1.66477 | % | at least -2, at most 2 | met |
-| ss_hv_hot | headroom_margin | 86.15 | mV | at least 50 | met |
-| ss_hv_hot | headroom_read_end | -6.28 | mV | at least 50 | missed |
-| ss_hv_hot | tail_low | 17.725 | uA | at least 16, at most 24 | met |
-| ss_hv_hot | tail_high | 19.612 | uA | at least 16, at most 24 | met |
-| ss_hv_hot | boost_phase_margin | 54.1001 | deg | at least 45 | met |
-| ss_hv_hot | dc_level_centred | 3.3446 | mV | at least -5, at most 5 | met |
-| ss_hv_hot | out_min | 1.43269e-05 | V | at least -0.1 | met |
-| ss_hv_hot | sum_leakage | 245.757 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
-| ff_lv_cold | dc_level | 2.6017 | mV | at least -20, at most 20 | met |
-| ff_lv_cold | cal_time | 9.50045 | us | at most 10 | met |
-| ff_lv_cold | transfer | -0.645186 | % | at least -5, at most 5 | met |
-| ff_lv_cold | noise | 110.109 | uV | at most 300 | met |
-| ff_lv_cold | droop | 0.4901 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
-| ff_lv_cold | supply_current | 66.9979 | uA | at most 70 | met, informative (the row binds at tt) |
+| ss_hv_hot | read_transfer | -1.19341 | % | at least -2, at most 2 | met |
+| ss_hv_hot | headroom_margin | 73.8 | mV | at least 50 | met |
+| ss_hv_hot | headroom_read_end | -7.2 | mV | at least 50 | missed |
+| ss_hv_hot | tail_low | 18.319 | uA | at least 16, at most 24 | met |
+| ss_hv_hot | tail_high | 20.246 | uA | at least 16, at most 24 | met |
+| ss_hv_hot | boost_phase_margin | 57.4788 | deg | at least 45 | met |
+| ss_hv_hot | dc_level_centred | 3.0721 | mV | at least -5, at most 5 | met |
+| ss_hv_hot | out_min | 3.57765e-05 | V | at least -0.1 | met |
+| ss_hv_hot | sum_leakage | 246.076 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
+| ff_lv_cold | dc_level | 2.5273 | mV | at least -20, at most 20 | met |
+| ff_lv_cold | cal_time | 9.50042 | us | at most 10 | met |
+| ff_lv_cold | transfer | -0.523883 | % | at least -5, at most 5 | met |
+| ff_lv_cold | noise | 108.127 | uV | at most 300 | met |
+| ff_lv_cold | droop | 0.4717 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
+| ff_lv_cold | supply_current | 67.3871 | uA | at most 70 | met, informative (the row binds at tt) |
 | ff_lv_cold | function_tt | 1 |  | at least 1 | met, informative (the row binds at tt) |
 | ff_lv_cold | function | 1 |  | at least 1 | met |
-| ff_lv_cold | stability | 0.0850451 | % | at most 5 | met |
-| ff_lv_cold | startup | 0.676915 | us | at most 2 | met |
+| ff_lv_cold | stability | 0.0840361 | % | at most 5 | met |
+| ff_lv_cold | startup | 0.695245 | us | at most 2 | met |
 | ff_lv_cold | vp_settling | 122.808 | ns | at most 250 | met |
 | ff_lv_cold | tap_settling | 153.501 | ns | at most 250 | met |
 | ff_lv_cold | tree_resistance | 3.95108 | kOhm | at most 40 | met |
@@ -103,25 +103,25 @@ The figures below come from `python3 tools/crossed.py stability boost headroom r
 | ff_lv_cold | plate_edge_rise | 52.9518 | ns | at least 50, at most 70 | met |
 | ff_lv_cold | plate_edge_fall | 52.8973 | ns | at least 50, at most 70 | met |
 | ff_lv_cold | path_resistance | 1.04773 | kOhm | at most 5 | met |
-| ff_lv_cold | read_transfer | -0.57756 | % | at least -2, at most 2 | met |
-| ff_lv_cold | headroom_margin | 66.48 | mV | at least 50 | met |
-| ff_lv_cold | headroom_read_end | -50.14 | mV | at least 50 | missed |
-| ff_lv_cold | tail_low | 18.054 | uA | at least 16, at most 24 | met |
-| ff_lv_cold | tail_high | 20.722 | uA | at least 16, at most 24 | met |
-| ff_lv_cold | boost_phase_margin | 54.4283 | deg | at least 45 | met |
-| ff_lv_cold | dc_level_centred | 2.6017 | mV | at least -5, at most 5 | met |
-| ff_lv_cold | out_min | 1.0714e-05 | V | at least -0.1 | met |
-| ff_lv_cold | sum_leakage | -118.335 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
-| ff_lv_hot | dc_level | 1.8289 | mV | at least -20, at most 20 | met |
+| ff_lv_cold | read_transfer | -0.560486 | % | at least -2, at most 2 | met |
+| ff_lv_cold | headroom_margin | 58.07 | mV | at least 50 | met |
+| ff_lv_cold | headroom_read_end | -44 | mV | at least 50 | missed |
+| ff_lv_cold | tail_low | 18.155 | uA | at least 16, at most 24 | met |
+| ff_lv_cold | tail_high | 20.831 | uA | at least 16, at most 24 | met |
+| ff_lv_cold | boost_phase_margin | 56.7056 | deg | at least 45 | met |
+| ff_lv_cold | dc_level_centred | 2.5273 | mV | at least -5, at most 5 | met |
+| ff_lv_cold | out_min | 2.67262e-05 | V | at least -0.1 | met |
+| ff_lv_cold | sum_leakage | -116.926 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
+| ff_lv_hot | dc_level | 2.0828 | mV | at least -20, at most 20 | met |
 | ff_lv_hot | cal_time | 9.50039 | us | at most 10 | met |
-| ff_lv_hot | transfer | -1.5817 | % | at least -5, at most 5 | met |
-| ff_lv_hot | noise | 147.599 | uV | at most 300 | met |
-| ff_lv_hot | droop | -0.0846 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
-| ff_lv_hot | supply_current | 66.5083 | uA | at most 70 | met, informative (the row binds at tt) |
+| ff_lv_hot | transfer | -1.12743 | % | at least -5, at most 5 | met |
+| ff_lv_hot | noise | 145.093 | uV | at most 300 | met |
+| ff_lv_hot | droop | 0.0693 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
+| ff_lv_hot | supply_current | 69.677 | uA | at most 70 | met, informative (the row binds at tt) |
 | ff_lv_hot | function_tt | 1 |  | at least 1 | met, informative (the row binds at tt) |
 | ff_lv_hot | function | 1 |  | at least 1 | met |
-| ff_lv_hot | stability | 0.031023 | % | at most 5 | met |
-| ff_lv_hot | startup | 0.708858 | us | at most 2 | met |
+| ff_lv_hot | stability | 0.050035 | % | at most 5 | met |
+| ff_lv_hot | startup | 0.705524 | us | at most 2 | met |
 | ff_lv_hot | vp_settling | 124.749 | ns | at most 250 | met |
 | ff_lv_hot | tap_settling | 155.87 | ns | at most 250 | met |
 | ff_lv_hot | tree_resistance | 3.70306 | kOhm | at most 40 | met |
@@ -132,25 +132,25 @@ The figures below come from `python3 tools/crossed.py stability boost headroom r
 | ff_lv_hot | plate_edge_rise | 54.1056 | ns | at least 50, at most 70 | met |
 | ff_lv_hot | plate_edge_fall | 54.1799 | ns | at least 50, at most 70 | met |
 | ff_lv_hot | path_resistance | 0.899716 | kOhm | at most 5 | met |
-| ff_lv_hot | read_transfer | -1.32582 | % | at least -2, at most 2 | met |
-| ff_lv_hot | headroom_margin | 35.54 | mV | at least 50 | missed |
-| ff_lv_hot | headroom_read_end | -173.92 | mV | at least 50 | missed |
-| ff_lv_hot | tail_low | 17.282 | uA | at least 16, at most 24 | met |
-| ff_lv_hot | tail_high | 19.181 | uA | at least 16, at most 24 | met |
-| ff_lv_hot | boost_phase_margin | none |  | - | not measured: 1 of 1 runs gave no value: at ff_lv_hot, the measure f_unity found nothing, and other figures rest on it; see build/crossed/ff_lv_hot/spec/boost/ff_lv_hot/run.log |
-| ff_lv_hot | dc_level_centred | 1.8289 | mV | at least -5, at most 5 | met |
-| ff_lv_hot | out_min | 1.11447e-05 | V | at least -0.1 | met |
-| ff_lv_hot | sum_leakage | 16.163 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
-| sf_lv_hot | dc_level | 1.3842 | mV | at least -20, at most 20 | met |
-| sf_lv_hot | cal_time | 9.50042 | us | at most 10 | met |
-| sf_lv_hot | transfer | -1.72349 | % | at least -5, at most 5 | met |
-| sf_lv_hot | noise | 146.939 | uV | at most 300 | met |
-| sf_lv_hot | droop | -0.3101 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
-| sf_lv_hot | supply_current | 65.6817 | uA | at most 70 | met, informative (the row binds at tt) |
+| ff_lv_hot | read_transfer | -0.992559 | % | at least -2, at most 2 | met |
+| ff_lv_hot | headroom_margin | 58.69 | mV | at least 50 | met |
+| ff_lv_hot | headroom_read_end | -167.68 | mV | at least 50 | missed |
+| ff_lv_hot | tail_low | 18.4 | uA | at least 16, at most 24 | met |
+| ff_lv_hot | tail_high | 20.378 | uA | at least 16, at most 24 | met |
+| ff_lv_hot | boost_phase_margin | none |  | - | not measured: 1 of 1 runs gave no value: at ff_lv_hot, no line 'pm_deg = number' was printed (only: out_mid_v, out_end_v); see build/crossed/ff_lv_hot/spec/boost/ff_lv_hot/run.log |
+| ff_lv_hot | dc_level_centred | 2.0828 | mV | at least -5, at most 5 | met |
+| ff_lv_hot | out_min | 2.77559e-05 | V | at least -0.1 | met |
+| ff_lv_hot | sum_leakage | 18.5457 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
+| sf_lv_hot | dc_level | 1.2406 | mV | at least -20, at most 20 | met |
+| sf_lv_hot | cal_time | 9.50037 | us | at most 10 | met |
+| sf_lv_hot | transfer | -1.21844 | % | at least -5, at most 5 | met |
+| sf_lv_hot | noise | 143.355 | uV | at most 300 | met |
+| sf_lv_hot | droop | -0.1399 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
+| sf_lv_hot | supply_current | 67.7518 | uA | at most 70 | met, informative (the row binds at tt) |
 | sf_lv_hot | function_tt | 1 |  | at least 1 | met, informative (the row binds at tt) |
 | sf_lv_hot | function | 1 |  | at least 1 | met |
-| sf_lv_hot | stability | 0.0510597 | % | at most 5 | met |
-| sf_lv_hot | startup | 0.756317 | us | at most 2 | met |
+| sf_lv_hot | stability | 0.0640653 | % | at most 5 | met |
+| sf_lv_hot | startup | 0.764113 | us | at most 2 | met |
 | sf_lv_hot | vp_settling | 149.077 | ns | at most 250 | met |
 | sf_lv_hot | tap_settling | 186.147 | ns | at most 250 | met |
 | sf_lv_hot | tree_resistance | 5.18679 | kOhm | at most 40 | met |
@@ -161,25 +161,25 @@ The figures below come from `python3 tools/crossed.py stability boost headroom r
 | sf_lv_hot | plate_edge_rise | 60.0714 | ns | at least 50, at most 70 | met |
 | sf_lv_hot | plate_edge_fall | 60.0586 | ns | at least 50, at most 70 | met |
 | sf_lv_hot | path_resistance | 1.07416 | kOhm | at most 5 | met |
-| sf_lv_hot | read_transfer | -1.26084 | % | at least -2, at most 2 | met |
-| sf_lv_hot | headroom_margin | 8.61 | mV | at least 50 | missed |
-| sf_lv_hot | headroom_read_end | -118.96 | mV | at least 50 | missed |
-| sf_lv_hot | tail_low | 17.398 | uA | at least 16, at most 24 | met |
-| sf_lv_hot | tail_high | 19.487 | uA | at least 16, at most 24 | met |
-| sf_lv_hot | boost_phase_margin | none |  | - | not measured: 1 of 1 runs gave no value: at sf_lv_hot, the measure f_unity found nothing, and other figures rest on it; see build/crossed/sf_lv_hot/spec/boost/sf_lv_hot/run.log |
-| sf_lv_hot | dc_level_centred | 1.3842 | mV | at least -5, at most 5 | met |
-| sf_lv_hot | out_min | 1.12008e-05 | V | at least -0.1 | met |
-| sf_lv_hot | sum_leakage | 148.829 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
-| sf_hv_cold | dc_level | -0.5583 | mV | at least -20, at most 20 | met |
+| sf_lv_hot | read_transfer | -0.954388 | % | at least -2, at most 2 | met |
+| sf_lv_hot | headroom_margin | 55.06 | mV | at least 50 | met |
+| sf_lv_hot | headroom_read_end | -118.73 | mV | at least 50 | missed |
+| sf_lv_hot | tail_low | 18.058 | uA | at least 16, at most 24 | met |
+| sf_lv_hot | tail_high | 20.195 | uA | at least 16, at most 24 | met |
+| sf_lv_hot | boost_phase_margin | none |  | - | not measured: 1 of 1 runs gave no value: at sf_lv_hot, no line 'pm_deg = number' was printed (only: out_mid_v, out_end_v); see build/crossed/sf_lv_hot/spec/boost/sf_lv_hot/run.log |
+| sf_lv_hot | dc_level_centred | 1.2406 | mV | at least -5, at most 5 | met |
+| sf_lv_hot | out_min | 2.79577e-05 | V | at least -0.1 | met |
+| sf_lv_hot | sum_leakage | 149.303 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
+| sf_hv_cold | dc_level | 4.5023 | mV | at least -20, at most 20 | met |
 | sf_hv_cold | cal_time | 9.50033 | us | at most 10 | met |
-| sf_hv_cold | transfer | -0.567745 | % | at least -5, at most 5 | met |
-| sf_hv_cold | noise | 108.181 | uV | at most 300 | met |
-| sf_hv_cold | droop | 0.5273 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
-| sf_hv_cold | supply_current | 74.2811 | uA | at most 70 | missed, informative (the row binds at tt) |
+| sf_hv_cold | transfer | -0.525063 | % | at least -5, at most 5 | met |
+| sf_hv_cold | noise | 104.764 | uV | at most 300 | met |
+| sf_hv_cold | droop | 0.5225 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
+| sf_hv_cold | supply_current | 74.4719 | uA | at most 70 | missed, informative (the row binds at tt) |
 | sf_hv_cold | function_tt | 1 |  | at least 1 | met, informative (the row binds at tt) |
 | sf_hv_cold | function | 1 |  | at least 1 | met |
-| sf_hv_cold | stability | 0.116046 | % | at most 5 | met |
-| sf_hv_cold | startup | 0.647387 | us | at most 2 | met |
+| sf_hv_cold | stability | 0.0970272 | % | at most 5 | met |
+| sf_hv_cold | startup | 0.675092 | us | at most 2 | met |
 | sf_hv_cold | vp_settling | 145.891 | ns | at most 250 | met |
 | sf_hv_cold | tap_settling | 182.964 | ns | at most 250 | met |
 | sf_hv_cold | tree_resistance | 2.77474 | kOhm | at most 40 | met |
@@ -190,25 +190,25 @@ The figures below come from `python3 tools/crossed.py stability boost headroom r
 | sf_hv_cold | plate_edge_rise | 58.3981 | ns | at least 50, at most 70 | met |
 | sf_hv_cold | plate_edge_fall | 58.2004 | ns | at least 50, at most 70 | met |
 | sf_hv_cold | path_resistance | 0.677784 | kOhm | at most 5 | met |
-| sf_hv_cold | read_transfer | -0.545238 | % | at least -2, at most 2 | met |
-| sf_hv_cold | headroom_margin | 53.66 | mV | at least 50 | met |
-| sf_hv_cold | headroom_read_end | 33.26 | mV | at least 50 | missed |
-| sf_hv_cold | tail_low | 19.95 | uA | at least 16, at most 24 | met |
-| sf_hv_cold | tail_high | 22.633 | uA | at least 16, at most 24 | met |
-| sf_hv_cold | boost_phase_margin | 50.6633 | deg | at least 45 | met |
-| sf_hv_cold | dc_level_centred | -0.5583 | mV | at least -5, at most 5 | met |
-| sf_hv_cold | out_min | 1.32193e-05 | V | at least -0.1 | met |
-| sf_hv_cold | sum_leakage | -122.41 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
-| fs_lv_hot | dc_level | 4.4251 | mV | at least -20, at most 20 | met |
+| sf_hv_cold | read_transfer | -0.539459 | % | at least -2, at most 2 | met |
+| sf_hv_cold | headroom_margin | 69.89 | mV | at least 50 | met |
+| sf_hv_cold | headroom_read_end | 56.48 | mV | at least 50 | met |
+| sf_hv_cold | tail_low | 19.786 | uA | at least 16, at most 24 | met |
+| sf_hv_cold | tail_high | 22.454 | uA | at least 16, at most 24 | met |
+| sf_hv_cold | boost_phase_margin | 54.6605 | deg | at least 45 | met |
+| sf_hv_cold | dc_level_centred | 4.5023 | mV | at least -5, at most 5 | met |
+| sf_hv_cold | out_min | 3.29866e-05 | V | at least -0.1 | met |
+| sf_hv_cold | sum_leakage | -121.97 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
+| fs_lv_hot | dc_level | 4.5915 | mV | at least -20, at most 20 | met |
 | fs_lv_hot | cal_time | 9.50053 | us | at most 10 | met |
-| fs_lv_hot | transfer | -2.63875 | % | at least -5, at most 5 | met |
-| fs_lv_hot | noise | 145.625 | uV | at most 300 | met |
-| fs_lv_hot | droop | -0.6451 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
-| fs_lv_hot | supply_current | 60.9715 | uA | at most 70 | met, informative (the row binds at tt) |
+| fs_lv_hot | transfer | -1.64452 | % | at least -5, at most 5 | met |
+| fs_lv_hot | noise | 142.936 | uV | at most 300 | met |
+| fs_lv_hot | droop | -0.342 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
+| fs_lv_hot | supply_current | 63.5025 | uA | at most 70 | met, informative (the row binds at tt) |
 | fs_lv_hot | function_tt | 1 |  | at least 1 | met, informative (the row binds at tt) |
 | fs_lv_hot | function | 1 |  | at least 1 | met |
-| fs_lv_hot | stability | 0.0370307 | % | at most 5 | met |
-| fs_lv_hot | startup | 0.813018 | us | at most 2 | met |
+| fs_lv_hot | stability | 0.0520406 | % | at most 5 | met |
+| fs_lv_hot | startup | 0.805728 | us | at most 2 | met |
 | fs_lv_hot | vp_settling | 150.221 | ns | at most 250 | met |
 | fs_lv_hot | tap_settling | 187.164 | ns | at most 250 | met |
 | fs_lv_hot | tree_resistance | 5.5986 | kOhm | at most 40 | met |
@@ -219,25 +219,25 @@ The figures below come from `python3 tools/crossed.py stability boost headroom r
 | fs_lv_hot | plate_edge_rise | 60.4901 | ns | at least 50, at most 70 | met |
 | fs_lv_hot | plate_edge_fall | 59.9579 | ns | at least 50, at most 70 | met |
 | fs_lv_hot | path_resistance | 1.56125 | kOhm | at most 5 | met |
-| fs_lv_hot | read_transfer | -1.64427 | % | at least -2, at most 2 | met |
-| fs_lv_hot | headroom_margin | 42.35 | mV | at least 50 | missed |
-| fs_lv_hot | headroom_read_end | -104.51 | mV | at least 50 | missed |
-| fs_lv_hot | tail_low | 15.855 | uA | at least 16, at most 24 | missed |
-| fs_lv_hot | tail_high | 17.685 | uA | at least 16, at most 24 | met |
-| fs_lv_hot | boost_phase_margin | 57.0436 | deg | at least 45 | met |
-| fs_lv_hot | dc_level_centred | 4.4251 | mV | at least -5, at most 5 | met |
-| fs_lv_hot | out_min | 1.16369e-05 | V | at least -0.1 | met |
-| fs_lv_hot | sum_leakage | 190.193 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
-| fs_hv_cold | dc_level | 4.181 | mV | at least -20, at most 20 | met |
+| fs_lv_hot | read_transfer | -1.15113 | % | at least -2, at most 2 | met |
+| fs_lv_hot | headroom_margin | 60.32 | mV | at least 50 | met |
+| fs_lv_hot | headroom_read_end | -100.97 | mV | at least 50 | missed |
+| fs_lv_hot | tail_low | 16.734 | uA | at least 16, at most 24 | met |
+| fs_lv_hot | tail_high | 18.631 | uA | at least 16, at most 24 | met |
+| fs_lv_hot | boost_phase_margin | 59.0625 | deg | at least 45 | met |
+| fs_lv_hot | dc_level_centred | 4.5915 | mV | at least -5, at most 5 | met |
+| fs_lv_hot | out_min | 2.90143e-05 | V | at least -0.1 | met |
+| fs_lv_hot | sum_leakage | 191.47 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
+| fs_hv_cold | dc_level | 3.8221 | mV | at least -20, at most 20 | met |
 | fs_hv_cold | cal_time | 9.50042 | us | at most 10 | met |
-| fs_hv_cold | transfer | -0.777305 | % | at least -5, at most 5 | met |
-| fs_hv_cold | noise | 106.866 | uV | at most 300 | met |
-| fs_hv_cold | droop | 0.4335 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
-| fs_hv_cold | supply_current | 69.9511 | uA | at most 70 | met, informative (the row binds at tt) |
+| fs_hv_cold | transfer | -0.608197 | % | at least -5, at most 5 | met |
+| fs_hv_cold | noise | 104.309 | uV | at most 300 | met |
+| fs_hv_cold | droop | 0.4367 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
+| fs_hv_cold | supply_current | 70.2872 | uA | at most 70 | missed, informative (the row binds at tt) |
 | fs_hv_cold | function_tt | 1 |  | at least 1 | met, informative (the row binds at tt) |
 | fs_hv_cold | function | 1 |  | at least 1 | met |
-| fs_hv_cold | stability | 0.0940273 | % | at most 5 | met |
-| fs_hv_cold | startup | 0.728276 | us | at most 2 | met |
+| fs_hv_cold | stability | 0.0840176 | % | at most 5 | met |
+| fs_hv_cold | startup | 0.757218 | us | at most 2 | met |
 | fs_hv_cold | vp_settling | 146.741 | ns | at most 250 | met |
 | fs_hv_cold | tap_settling | 183.822 | ns | at most 250 | met |
 | fs_hv_cold | tree_resistance | 2.86864 | kOhm | at most 40 | met |
@@ -248,25 +248,25 @@ The figures below come from `python3 tools/crossed.py stability boost headroom r
 | fs_hv_cold | plate_edge_rise | 58.6375 | ns | at least 50, at most 70 | met |
 | fs_hv_cold | plate_edge_fall | 58.19 | ns | at least 50, at most 70 | met |
 | fs_hv_cold | path_resistance | 0.905013 | kOhm | at most 5 | met |
-| fs_hv_cold | read_transfer | -0.599681 | % | at least -2, at most 2 | met |
-| fs_hv_cold | headroom_margin | 59.58 | mV | at least 50 | met |
-| fs_hv_cold | headroom_read_end | 59.68 | mV | at least 50 | met |
-| fs_hv_cold | tail_low | 18.464 | uA | at least 16, at most 24 | met |
-| fs_hv_cold | tail_high | 20.859 | uA | at least 16, at most 24 | met |
-| fs_hv_cold | boost_phase_margin | 53.1167 | deg | at least 45 | met |
-| fs_hv_cold | dc_level_centred | 4.181 | mV | at least -5, at most 5 | met |
-| fs_hv_cold | out_min | 1.36826e-05 | V | at least -0.1 | met |
-| fs_hv_cold | sum_leakage | -52.34 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
-| ss_bcs_cold | dc_level | 0.8876 | mV | at least -20, at most 20 | met |
-| ss_bcs_cold | cal_time | 9.5007 | us | at most 10 | met |
-| ss_bcs_cold | transfer | -0.495539 | % | at least -5, at most 5 | met |
-| ss_bcs_cold | noise | 117.412 | uV | at most 300 | met |
-| ss_bcs_cold | droop | 0.3331 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
-| ss_bcs_cold | supply_current | 72.16 | uA | at most 70 | missed, informative (the row binds at tt) |
+| fs_hv_cold | read_transfer | -0.572003 | % | at least -2, at most 2 | met |
+| fs_hv_cold | headroom_margin | 59.45 | mV | at least 50 | met |
+| fs_hv_cold | headroom_read_end | 58.9 | mV | at least 50 | met |
+| fs_hv_cold | tail_low | 18.51 | uA | at least 16, at most 24 | met |
+| fs_hv_cold | tail_high | 20.908 | uA | at least 16, at most 24 | met |
+| fs_hv_cold | boost_phase_margin | 56.0231 | deg | at least 45 | met |
+| fs_hv_cold | dc_level_centred | 3.8221 | mV | at least -5, at most 5 | met |
+| fs_hv_cold | out_min | 3.41482e-05 | V | at least -0.1 | met |
+| fs_hv_cold | sum_leakage | -51.3518 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
+| ss_bcs_cold | dc_level | 0.4358 | mV | at least -20, at most 20 | met |
+| ss_bcs_cold | cal_time | 9.50065 | us | at most 10 | met |
+| ss_bcs_cold | transfer | -0.536605 | % | at least -5, at most 5 | met |
+| ss_bcs_cold | noise | 113.843 | uV | at most 300 | met |
+| ss_bcs_cold | droop | 0.316 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
+| ss_bcs_cold | supply_current | 71.6722 | uA | at most 70 | missed, informative (the row binds at tt) |
 | ss_bcs_cold | function_tt | 1 |  | at least 1 | met, informative (the row binds at tt) |
 | ss_bcs_cold | function | 1 |  | at least 1 | met |
-| ss_bcs_cold | stability | 2.64206 | % | at most 5 | met |
-| ss_bcs_cold | startup | 0.717931 | us | at most 2 | met |
+| ss_bcs_cold | stability | 2.7477 | % | at most 5 | met |
+| ss_bcs_cold | startup | 0.735677 | us | at most 2 | met |
 | ss_bcs_cold | vp_settling | 125.974 | ns | at most 250 | met |
 | ss_bcs_cold | tap_settling | 154.44 | ns | at most 250 | met |
 | ss_bcs_cold | tree_resistance | 18.7702 | kOhm | at most 40 | met |
@@ -277,25 +277,25 @@ The figures below come from `python3 tools/crossed.py stability boost headroom r
 | ss_bcs_cold | plate_edge_rise | 53.6782 | ns | at least 50, at most 70 | met |
 | ss_bcs_cold | plate_edge_fall | 53.1054 | ns | at least 50, at most 70 | met |
 | ss_bcs_cold | path_resistance | 2.95454 | kOhm | at most 5 | met |
-| ss_bcs_cold | read_transfer | -0.536717 | % | at least -2, at most 2 | met |
-| ss_bcs_cold | headroom_margin | 64.81 | mV | at least 50 | met |
-| ss_bcs_cold | headroom_read_end | -42.03 | mV | at least 50 | missed |
-| ss_bcs_cold | tail_low | 20.303 | uA | at least 16, at most 24 | met |
-| ss_bcs_cold | tail_high | 23.569 | uA | at least 16, at most 24 | met |
-| ss_bcs_cold | boost_phase_margin | 51.6299 | deg | at least 45 | met |
-| ss_bcs_cold | dc_level_centred | 0.8876 | mV | at least -5, at most 5 | met |
-| ss_bcs_cold | out_min | 1.13294e-05 | V | at least -0.1 | met |
-| ss_bcs_cold | sum_leakage | -10.5689 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
-| ff_wcs_hot | dc_level | 4.7992 | mV | at least -20, at most 20 | met |
+| ss_bcs_cold | read_transfer | -0.533034 | % | at least -2, at most 2 | met |
+| ss_bcs_cold | headroom_margin | 64.5 | mV | at least 50 | met |
+| ss_bcs_cold | headroom_read_end | -41.01 | mV | at least 50 | missed |
+| ss_bcs_cold | tail_low | 19.904 | uA | at least 16, at most 24 | met |
+| ss_bcs_cold | tail_high | 23.127 | uA | at least 16, at most 24 | met |
+| ss_bcs_cold | boost_phase_margin | 55.912 | deg | at least 45 | met |
+| ss_bcs_cold | dc_level_centred | 0.4358 | mV | at least -5, at most 5 | met |
+| ss_bcs_cold | out_min | 2.8269e-05 | V | at least -0.1 | met |
+| ss_bcs_cold | sum_leakage | -10.3065 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
+| ff_wcs_hot | dc_level | 5.0075 | mV | at least -20, at most 20 | met |
 | ff_wcs_hot | cal_time | 9.5003 | us | at most 10 | met |
-| ff_wcs_hot | transfer | -5.61199 | % | at least -5, at most 5 | missed |
-| ff_wcs_hot | noise | 140.093 | uV | at most 300 | met |
-| ff_wcs_hot | droop | -1.1105 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
-| ff_wcs_hot | supply_current | 63.2059 | uA | at most 70 | met, informative (the row binds at tt) |
+| ff_wcs_hot | transfer | -3.19607 | % | at least -5, at most 5 | met |
+| ff_wcs_hot | noise | 137.195 | uV | at most 300 | met |
+| ff_wcs_hot | droop | -0.3541 | mV | at least -2, at most 2 | met, informative (the row binds at fast_hot) |
+| ff_wcs_hot | supply_current | 66.3299 | uA | at most 70 | met, informative (the row binds at tt) |
 | ff_wcs_hot | function_tt | 1 |  | at least 1 | met, informative (the row binds at tt) |
 | ff_wcs_hot | function | 1 |  | at least 1 | met |
-| ff_wcs_hot | stability | 0.0230099 | % | at most 5 | met |
-| ff_wcs_hot | startup | 0.806862 | us | at most 2 | met |
+| ff_wcs_hot | stability | 0.039016 | % | at most 5 | met |
+| ff_wcs_hot | startup | 0.786475 | us | at most 2 | met |
 | ff_wcs_hot | vp_settling | 173.668 | ns | at most 250 | met |
 | ff_wcs_hot | tap_settling | 219.206 | ns | at most 250 | met |
 | ff_wcs_hot | tree_resistance | 2.30895 | kOhm | at most 40 | met |
@@ -306,15 +306,15 @@ The figures below come from `python3 tools/crossed.py stability boost headroom r
 | ff_wcs_hot | plate_edge_rise | 65.2821 | ns | at least 50, at most 70 | met |
 | ff_wcs_hot | plate_edge_fall | 65.3334 | ns | at least 50, at most 70 | met |
 | ff_wcs_hot | path_resistance | 0.575986 | kOhm | at most 5 | met |
-| ff_wcs_hot | read_transfer | -3.17689 | % | at least -2, at most 2 | missed |
-| ff_wcs_hot | headroom_margin | 46.97 | mV | at least 50 | missed |
-| ff_wcs_hot | headroom_read_end | -2.42 | mV | at least 50 | missed |
-| ff_wcs_hot | tail_low | 15.167 | uA | at least 16, at most 24 | missed |
-| ff_wcs_hot | tail_high | 16.66 | uA | at least 16, at most 24 | met |
-| ff_wcs_hot | boost_phase_margin | 56.6452 | deg | at least 45 | met |
-| ff_wcs_hot | dc_level_centred | 4.7992 | mV | at least -5, at most 5 | met |
-| ff_wcs_hot | out_min | 1.35824e-05 | V | at least -0.1 | met |
-| ff_wcs_hot | sum_leakage | -168.248 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
+| ff_wcs_hot | read_transfer | -1.84944 | % | at least -2, at most 2 | met |
+| ff_wcs_hot | headroom_margin | 55.86 | mV | at least 50 | met |
+| ff_wcs_hot | headroom_read_end | -1.77 | mV | at least 50 | missed |
+| ff_wcs_hot | tail_low | 16.266 | uA | at least 16, at most 24 | met |
+| ff_wcs_hot | tail_high | 17.832 | uA | at least 16, at most 24 | met |
+| ff_wcs_hot | boost_phase_margin | 58.4653 | deg | at least 45 | met |
+| ff_wcs_hot | dc_level_centred | 5.0075 | mV | at least -5, at most 5 | missed |
+| ff_wcs_hot | out_min | 3.38413e-05 | V | at least -0.1 | met |
+| ff_wcs_hot | sum_leakage | -165.98 | pA | at least -1440, at most 1440 | met, informative (the row binds at fast_hot) |
 
 ## 3 Summary
 
@@ -322,19 +322,11 @@ The binding rows missed or not measured at a crossing are listed below.
 
 - headroom_read_end at ss_hv_hot
 - headroom_read_end at ff_lv_cold
-- headroom_margin at ff_lv_hot
 - headroom_read_end at ff_lv_hot
 - boost_phase_margin at ff_lv_hot
-- headroom_margin at sf_lv_hot
 - headroom_read_end at sf_lv_hot
 - boost_phase_margin at sf_lv_hot
-- headroom_read_end at sf_hv_cold
-- headroom_margin at fs_lv_hot
 - headroom_read_end at fs_lv_hot
-- tail_low at fs_lv_hot
 - headroom_read_end at ss_bcs_cold
-- transfer at ff_wcs_hot
-- read_transfer at ff_wcs_hot
-- headroom_margin at ff_wcs_hot
 - headroom_read_end at ff_wcs_hot
-- tail_low at ff_wcs_hot
+- dc_level_centred at ff_wcs_hot

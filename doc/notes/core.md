@@ -2,7 +2,7 @@
 
 ## 1 Bias
 
-The bias sources a 2 uA reference out of its ibn pin into the diode of the charge amplifier. The reference is the sum of two currents, each set by a kit rppd resistor. A beta multiplier in weak inversion (ratio 8, 164 kOhm at tt) gives a PTAT current of about 0.5 uA, and a threshold-referenced loop gives VGS/R of a long NMOS across 573 kOhm, about 0.43 uA. The PTAT current rises with temperature and with a fast process while the VGS/R current falls, so the output takes 2 units of the first and 7 units of the second and the spreads largely cancel. At a core current of 0.5 uA the VGS/R term falls faster with temperature than at 1 uA, which is why the weighting is 2:7 and not 1:4. Weightings of 1:8 and 3:6 were run against the tail current at the four corners (development runs of the amplifier's operating point). More VGS/R current lifts slow_cold and lowers slow_hot, and more PTAT current does the opposite, so 2:7 stays.
+The bias sources a 2.06 uA reference at tt out of its ibn pin into the diode of the charge amplifier. The reference is the sum of two currents, each set by a kit rppd resistor. A beta multiplier in weak inversion (ratio 8, 176 kOhm at tt) gives a PTAT current of about 0.45 uA, and a threshold-referenced loop gives VGS/R of a long NMOS across 626 kOhm, about 0.39 uA. The PTAT current rises with temperature while the VGS/R current falls with temperature and with a fast process, and the output takes 3 units of the first and 7 units of the second. The weighting was 2:7 in the first cut, which held the four corners but let the tail fall to 15.2 uA with fast MOS and wcs passives at 1.32 V and 85 C. The larger PTAT share lifts the fast and hot crossings, and the longer resistors keep slow_cold at 16 uA. Both currents follow 1/R, so the rppd spread of ±10 % alone sets a ratio of 1.44 between slow_cold and ss at -40 C with bcs passives, of the 1.5 that the 16 to 24 uA window allows.
 
 A weak pull-up of four long PMOS in series turns on an injection device whenever the PTAT core carries no current, and a copy of the core diode holds it off once the core runs. With en low the PMOS gates are pulled to VDD and the NMOS gates to VSS, so the bias draws no current and ibn carries none.
 
@@ -10,13 +10,13 @@ A weak pull-up of four long PMOS in series turns on an injection device whenever
 
 ### 2.1 Signal path
 
-The OTA is a folded cascode with an NMOS pair of 14 um by 1 um, biased near gm/ID 20 at typical. The tail mirrors ibn by 35 to 4. Each PMOS folding source carries 1.09 to 1.17 times the tail current over the corners, so the output slews at the tail current in both directions and neither cascode branch empties. The folding current is set from ibn through XMB1, whose drain sits under a cascode (XMBC) with its gate on inp at the current density of XM1. XMB1 therefore sees the VDS of the tail at every code, and the folding-to-tail ratio holds over the DAC range while the tail itself moves with its VDS.
+The OTA is a folded cascode with an NMOS pair of 14 um by 0.8 um, biased near gm/ID 21 at typical. The pair is short because its gate charge reaches vp during the plate edge, and the DAC restores vp only slowly. The tail mirrors ibn by 35 to 4. Each PMOS folding source carries 1.09 to 1.17 times the tail current over the corners, so the output slews at the tail current in both directions and neither cascode branch empties. The folding current is set from ibn through XMB1, whose drain sits under a cascode (XMBC) with its gate on inp at the current density of XM1. XMB1 therefore sees the VDS of the tail at every code, and the folding-to-tail ratio holds over the DAC range while the tail itself moves with its VDS.
 
 The NMOS of the kit reaches a gm/gds of only about 30 to 40, so both output cascodes are boosted. A PMOS pair holds b2 at the replica voltage q2 for the NMOS cascode, and a PMOS pair behind two NMOS followers holds f2 at f1 for the PMOS cascode. The PMOS cascode gate comes from a replica over a long device in triode, which keeps the folding sources at VDSAT plus at least 50 mV from 1.08 to 1.32 V.
 
 The bottom mirror is a plain diode (XM9) and XM10. A wide-swing mirror with a cascode on the diode side needs VGS of the diode to exceed its own VDSAT by the cascode's VDSAT plus both margins, about 0.24 V at fast_hot. For the kit's NMOS at 12 uA that difference stays below 0.19 V at L 1 um and reaches 0.25 V only at L 4 um and W 1 um, where VDSAT itself is 0.49 V (operating-point sweeps of sg13_lv_nmos over W and L, development run at fast_hot). The diode side therefore has no cascode, and the NMOS boost loop holds b2 at q2 instead of at the diode's drain. The unequal VDS of XM9 and XM10 leaves a current error that appears as an offset inside the calibration loop (the operating-point error of the noise testbench, 7.7 mV at slow_cold).
 
-The cascodes are short (XM5 at L 0.5 um, XM6 at L 0.25 um, XM8 at L 0.5 um), which keeps their poles and the mirror pole far above the unity-gain frequency with the reset closed and only the wire on OUT.
+The cascodes are short (XM5 at L 0.5 um, XM6 at L 0.25 um, XM8 at L 0.5 um), which keeps their poles and the mirror pole far above the unity-gain frequency with the reset closed and only the wire on OUT. XM8 is drawn as one 16 um finger, because the kit gives 4 um fingers about 37 mV more VT, which took the margin of the NMOS boost amplifier's input (XMG1) to 8.6 mV with slow NMOS and fast PMOS at 1.08 V and 85 C.
 
 ### 2.2 Boost loops
 
@@ -32,16 +32,18 @@ With en low the tail mirror, the cascode gates and both boost loops are switched
 
 ## 3 Headroom
 
-Every device of the signal path and of both boost loops is held to at least 50 mV of |VDS| above |VDSAT| (the model's own saturation voltage). The headroom testbench holds one copy in unity feedback at 5/8 VDD and lets a second copy read a 3 pF sensor, and its run stops about 430 ns after that plate's 50% crossing, with the channel's loads on vp, sum and OUT. At the end of the run the testbench lists every transistor's VDS, VDSAT and current. benches/margins.py then finds each schematic device in the simulated netlist by its type, gate, bulk, length and pair of drain and source nets, which extraction keeps, and prints the least margin of each copy and the tail currents. The testbench therefore runs on the extracted amplifier, whose devices are renumbered. The least margin at each level is listed in the following table, from an earlier form of the testbench that probed the schematic devices by name 400 ns after the crossing (`signoff sim signoff/laksense.toml headroom --corner CORNER`, schematic).
+Every device of the signal path and of both boost loops is held to at least 50 mV of |VDS| above |VDSAT| (the model's own saturation voltage). The headroom testbench holds one copy in unity feedback at 5/8 VDD and lets a second copy read a 3 pF sensor, and its run stops about 430 ns after that plate's 50% crossing, with the channel's loads on vp, sum and OUT. At the end of the run the testbench lists every transistor's VDS, VDSAT and current. benches/margins.py then finds each schematic device in the simulated netlist by its type, gate, bulk, length and pair of drain and source nets, which extraction keeps, and prints the least margin of each copy and the tail currents. The testbench therefore runs on the extracted amplifier, whose devices are renumbered. The least margin at each level is listed in the following table (`signoff sim signoff/laksense.toml headroom --corner CORNER --samples 0`, extracted amplifier, development runs of the design as it stands).
 
 | Corner | Unity feedback (mV) | Device | End of 3 pF read (mV) | Device | OUT at read end (V) |
 |---|---|---|---|---|---|
-| tt | 78.4 | XM10 | -33.3 | XM8 | 0.307 |
-| slow_cold | 52.6 | XMH0 | 52.6 | XMH0 | 0.316 |
-| slow_hot | 50.6 | XM6 | -65.0 | XM8 | 0.315 |
-| fast_hot | 56.9 | XMH3 | -137.2 | XM8 | 0.281 |
+| tt | 66.1 | XM3 | -26.8 | XM8 | 0.309 |
+| slow_cold | 52.3 | XM10 | 52.2 | XM10 | 0.318 |
+| slow_hot | 60.2 | XM6 | -61.9 | XM8 | 0.316 |
+| fast_hot | 69.8 | XM3 | -130.3 | XM8 | 0.283 |
 
-At the end of a 3 pF read only slow_cold keeps the margin. The NMOS side of the output is XM8 over XM10, and in weak inversion the model's VDSAT does not fall below about 4.3 kT/q (an operating-point sweep of sg13_lv_nmos over width at 11 uA, development run at slow_cold and fast_hot). The stack therefore needs 2 (4.3 kT/q + 50 mV), which is 0.27 V at -40 C, 0.32 V at 27 C and 0.37 V at 85 C. OUT at the end of a 3 pF read is 0.28 to 0.32 V. The boost loop keeps b2 at q2, so the whole shortfall falls on XM8, which enters triode and lowers the gain for the rest of that read. A read of the specification's 2.2 pF sensor ends 0.40 to 0.42 V above VSS (steps of the read testbench).
+The same testbench at the ten crossed corners keeps at least 55.1 mV in unity feedback (sf at 1.08 V and 85 C), and the tail stays between 16.1 and 23.1 uA at both range ends (the crossed-corner record). The triode replica XMB5 splits VDD - OUT between XM3 and XM6, and its width was chosen so that both keep about 55 to 63 mV at 1.08 V and 85 C.
+
+At the end of a 3 pF read only slow_cold keeps the margin. The NMOS side of the output is XM8 over XM10, and in weak inversion the model's VDSAT does not fall below about 4.3 kT/q (an operating-point sweep of sg13_lv_nmos over width at 11 uA, development run at slow_cold and fast_hot). The stack therefore needs 2 (4.3 kT/q + 50 mV), which is 0.27 V at -40 C, 0.32 V at 27 C and 0.37 V at 85 C. OUT at the end of a 3 pF read is 0.28 to 0.32 V at the four corners. The boost loop keeps b2 at q2, so the whole shortfall falls on XM8, which enters triode and lowers the gain for the rest of that read. A read of the specification's 2.2 pF sensor ends 0.40 to 0.42 V above VSS (steps of the read testbench).
 
 ## 4 Read
 
