@@ -203,10 +203,16 @@ each.
      - fragile gain and booster bias
      - The amplifier was re-biased (shorter folding sources and cascodes at
        low VDSAT, replica cascode bias, long booster diodes, a plain diode
-       bottom mirror whose booster holds b2 at a replica level).
-     - ``headroom`` testbench, row ``headroom_margin`` (at least 50 mV at
-       every corner, at 5/8 VDD and at the end of a 3 pF read); it reads the
-       margins by device signature, so it runs on the extracted amplifier
+       bottom mirror whose booster holds b2 at a replica level). For the
+       crossed corners XM8 is drawn in one finger, the boost amplifiers have
+       longer pairs and diodes, XMB3 is a unit of the ibn mirror and the
+       triode replica is wider.
+     - ``headroom`` testbench, rows ``headroom_margin`` (at least 50 mV at
+       every corner at 5/8 VDD), ``headroom_margin_low_supply`` (fast_hot at
+       1.08 V) and ``headroom_read_end`` (end of a 3 pF read, open as out of
+       reach); it reads the margins by device signature, so it runs on the
+       extracted amplifier; the crossed-corner record (at least 55.1 mV at
+       every crossing)
    * - R19
      - The tail came from an uncascoded mirror and fell to 15.98 uA at the
        bottom code at slow_cold; the folding sources carried 0.994 times the
@@ -214,10 +220,12 @@ each.
      - read settling and transfer at range ends and under mismatch
      - Longer tail mirror at 35:4 of ibn; the folding current is mirrored
        through a cascode whose gate is inp, so the ratio holds over the DAC
-       range; larger mirror devices for matching.
+       range; larger mirror devices for matching. The bias takes three
+       units of its PTAT current instead of two, which holds the tail at the
+       fast and hot crossings.
      - rows ``tail_low`` and ``tail_high`` (16 to 24 uA at both range ends,
        every corner); row ``read_transfer_mismatch`` (20 samples at
-       slow_cold)
+       slow_cold); the crossed-corner record (16.3 to 23.1 uA)
    * - R20
      - The two gain-boost loops are feedback amplifiers whose stability was
        not shown, and the stability testbench left the ADC attached (2.78 %

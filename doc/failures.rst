@@ -355,7 +355,8 @@ machine.
        at the four corners, and at slow_cold every trial decision and the
        code are the same. A 20 ns limit gave no further gain, because the clock
        and ADC edges set most steps. The range testbench runs once for each
-       end (120 to 150 s a run instead of 336 s).
+       end (120 to 150 s a run instead of 336 s). In the CI run of 124d15d
+       the longest run took 257.9 s and CI 1233 s on 8 cores.
    * - calibration testbench
      - With the 10 ns limit, 2 of 20 mismatch samples of a second seed set
        (``--seed 2`` at slow_cold) stopped with 'timestep too small', one

@@ -60,22 +60,23 @@ A new SEL is registered at a CLK fall once DONE is high. It reaches the mux only
 
 ## 4 Characteristics
 
-The figures in this section come from `signoff run signoff/laksense.toml` in the CI run of commit 23039a5 on 2026-12-20 (`.ci/run` on a clean clone). The charge amplifier is drawn, and every testbench that holds it simulates its extracted netlist, with capacitance only and its parallel transistor units merged. The other blocks are schematics with estimated wire loads and junction areas. The table was written by `tools/characteristics.py` from that run's `spec/values.csv` and run folders. It lists every row at every corner at which it is judged, and a dash marks a corner at which the row is not judged. The rows from range_ends onwards are the project's own block limits, held besides the specification's.
+The figures in this section come from `signoff run signoff/laksense.toml` in the CI run of commit 124d15d on 2026-12-20 (`.ci/run` on a clean clone). The charge amplifier is drawn, and every testbench that holds it simulates its extracted netlist, with capacitance only and its parallel transistor units merged. The other blocks are schematics with estimated wire loads and junction areas. The table was written by `tools/characteristics.py` from that run's `spec/values.csv` and run folders. It lists every row at every corner at which it is judged, and a dash marks a corner at which the row is not judged. The rows from range_ends onwards are the project's own block limits, held besides the specification's. A row run at two settings of its testbench (the range end, or a lower supply at fast_hot) has a line for each.
 
 | Row | Unit | tt | slow_cold | slow_hot | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| dc_level | mV | 3.039 | 2.248 | 3.485 | 2.35 | chargeamp extracted |
+| dc_level | mV | 2.935 | 1.689 | 3.283 | 2.634 | chargeamp extracted |
 | cal_time | us | 9.5 | 9.501 | 9.501 | 9.5 | chargeamp extracted |
-| transfer | % | -1.115 | -0.846 | -2.947 | -1.642 | chargeamp extracted |
-| noise | uV | 128.6 | 112.7 | 146.1 | 146.3 | chargeamp extracted |
-| droop | mV | - | - | - | 0.2378 | chargeamp extracted |
-| supply_current | uA | 67.84 | - | - | - | chargeamp extracted |
+| transfer | % | -0.8787 | -0.8337 | -2.164 | -0.9648 | chargeamp extracted |
+| noise | uV | 125.4 | 108.9 | 142.1 | 143.2 | chargeamp extracted |
+| droop | mV | - | - | - | 0.4042 | chargeamp extracted |
+| supply_current | uA | 69.17 | - | - | - | chargeamp extracted |
 | function_tt |  | 1 | - | - | - | chargeamp extracted |
 | function |  | 1 | 1 | 1 | 1 | chargeamp extracted |
-| stability | % | 0.06705 | 1.928 | 0.06008 | 0.03202 | chargeamp extracted |
-| startup | us | 0.7524 | 0.83 | 0.8736 | 0.6915 | chargeamp extracted |
-| crosstalk | mV | 0.0074 | 0.0152 | 0.0195 | 0.0016 | chargeamp extracted |
-| range_ends |  | - | 1 | - | - | chargeamp extracted |
+| stability | % | 0.06905 | 1.962 | 0.06808 | 0.04802 | chargeamp extracted |
+| startup | us | 0.7651 | 0.8437 | 0.8781 | 0.6882 | chargeamp extracted |
+| crosstalk | mV | 0.0073 | 0.0158 | 0.0222 | 0.0007 | chargeamp extracted |
+| range_ends (range_end=0) |  | - | 1 | - | - | chargeamp extracted |
+| range_ends (range_end=1) |  | - | 1 | - | - | chargeamp extracted |
 | vp_settling | ns | 147.8 | 175.1 | 176.1 | 124.2 | schematic |
 | tap_settling | ns | 185 | 217.2 | 220.9 | 155.6 | schematic |
 | tree_resistance | kOhm | 3.974 | 18.76 | 8.905 | 2.314 | schematic |
@@ -86,18 +87,20 @@ The figures in this section come from `signoff run signoff/laksense.toml` in the
 | plate_edge_rise | ns | 59.35 | 64.94 | 66.45 | 53.78 | schematic |
 | plate_edge_fall | ns | 58.98 | 64.37 | 65.88 | 53.83 | schematic |
 | path_resistance | kOhm | 1.012 | 2.955 | 1.979 | 0.576 | schematic |
-| read_transfer | % | -0.8422 | -0.5096 | -1.666 | -1.217 | chargeamp extracted |
-| headroom_margin | mV | 77.24 | 52.01 | 50.41 | 56.92 | chargeamp extracted |
-| headroom_read_end | mV | -29.82 | 52.13 | -62.13 | -134.1 | chargeamp extracted |
-| tail_low | uA | 17.9 | 16.39 | 16.01 | 18.99 | chargeamp extracted |
-| tail_high | uA | 20.1 | 19.16 | 18.03 | 20.76 | chargeamp extracted |
-| boost_phase_margin | deg | 54.53 | 52.52 | 55.45 | 55.24 | chargeamp extracted |
-| dc_level_centred | mV | 3.039 | 2.248 | 3.485 | 2.35 | chargeamp extracted |
-| range_end_transfer | % | - | -1.041 | - | - | chargeamp extracted |
-| out_min | V | 1.243e-05 | 1.13e-05 | 1.172e-05 | 1.362e-05 | chargeamp extracted |
-| sum_leakage | pA | - | - | - | -170.3 | chargeamp extracted |
+| read_transfer | % | -0.716 | -0.526 | -1.238 | -0.8827 | chargeamp extracted |
+| headroom_margin | mV | 66.08 | 52.29 | 60.22 | 69.81 | chargeamp extracted |
+| headroom_margin_low_supply (vdd=1.08) | mV | - | - | - | 58.69 | chargeamp extracted |
+| headroom_read_end | mV | -26.82 | 52.15 | -61.91 | -130.3 | chargeamp extracted |
+| tail_low | uA | 18.3 | 16.08 | 16.48 | 20.27 | chargeamp extracted |
+| tail_high | uA | 20.53 | 18.82 | 18.55 | 22.11 | chargeamp extracted |
+| boost_phase_margin | deg | 57.4 | 56.67 | 58.66 | 57.37 | chargeamp extracted |
+| dc_level_centred | mV | 2.935 | 1.689 | 3.283 | 2.634 | chargeamp extracted |
+| range_end_transfer (range_end=0) | % | - | -0.842 | - | - | chargeamp extracted |
+| range_end_transfer (range_end=1) | % | - | -1.008 | - | - | chargeamp extracted |
+| out_min | V | 3.103e-05 | 2.821e-05 | 2.927e-05 | 3.392e-05 | chargeamp extracted |
+| sum_leakage | pA | - | - | - | -167.5 | chargeamp extracted |
 
-In the same run all 20 fixed-seed mismatch samples at slow_cold calibrated to within 20 mV of 5/8 VDD (dc_level_mismatch, mean 1.0), with DC errors from -5.85 to +5.79 mV (dc_level_spread, limit ±12 mV). The read transfer of the amplifier alone over 20 samples at slow_cold ran from -1.12 to +0.59 % (read_transfer_mismatch), and the comparator offset over 20 samples at slow_cold had a sigma of 2.57 mV. The drawn amplifier's own configuration gave an overshoot of 1.68 % at slow_cold (0.12, 0.07 and 0.04 % at tt, slow_hot and fast_hot) on its extracted netlist alone, with zero DRC errors and an LVS match. The lowest OUT of a channel run is the 0 V of power-up at every corner, so OUT never falls below VSS in a channel change. The supply current leaves out the logic, which runs in d_cosim, and is 75.0 uA at fast_hot, where the row does not bind.
+In the same run all 20 fixed-seed mismatch samples at slow_cold calibrated to within 20 mV of 5/8 VDD (dc_level_mismatch, mean 1.0), with DC errors from -3.99 to +9.06 mV (dc_level_spread, limit ±12 mV). The read transfer of the amplifier alone over 20 samples at slow_cold ran from -1.00 to +0.34 % (read_transfer_mismatch), and the comparator offset over 20 samples at slow_cold had a sigma of 2.57 mV. The drawn amplifier's own configuration gave an overshoot of 1.80 % at slow_cold (0.14, 0.08 and 0.06 % at tt, slow_hot and fast_hot) on its extracted netlist alone, with zero DRC errors and an LVS match. The lowest OUT of a channel run is the 0 V of power-up at every corner, so OUT never falls below VSS in a channel change. The supply current leaves out the logic, which runs in d_cosim, and is 78.6 uA at fast_hot, where the row does not bind. A second seed set (`signoff sim signoff/laksense.toml calibration --corner slow_cold --samples 20 --seed 2`, run before the amplifier's margins were mended) calibrated every sample within -5.03 to +7.88 mV.
 
 The limits of the rows are given in the following table.
 
@@ -118,7 +121,7 @@ The limits of the rows are given in the following table.
 | range_end_transfer | ±5 % | out_min | at least -0.1 V |
 | sum_leakage | ±1440 pA | dc_level_spread | ±12 mV |
 
-headroom_read_end is missed at tt, slow_hot and fast_hot and stays open, as section 6 explains.
+headroom_read_end is missed at tt, slow_hot and fast_hot and stays open, as section 6 explains. Every other row is met at every corner.
 
 ### 4.1 Waveforms
 
@@ -132,7 +135,7 @@ The short dips of OUT at each CLK rise come from the ADC's discharged 2 pF capac
 
 ### 4.2 Crossed corners
 
-The shortest testbench of every block and the calibration and channel testbenches were also run at ten crossings of process, supply, temperature and passives that the specification's ranges allow. The crossings and their results are in the crossed-corner record (`doc/crossed.md`, written by `make crossed`). No run stopped on the simulator. Every row of the specification was met at every crossing except the transfer with fast transistors and wcs passives at 1.32 V and 85 C, -5.61 % against ±5 %, because the bias's rppd at its high corner leaves the tail at 15.2 uA and the read has not settled at 400 ns. The saturation margin at 5/8 VDD fell below 50 mV at 1.08 V and 85 C with fast devices (8.6 mV at sf), and the tail fell below 16 uA at fs there. These crossings are outside the specification's four corners and are listed as open.
+The shortest testbench of every block and the calibration and channel testbenches were also run at ten crossings of process, supply, temperature and passives that the specification's ranges allow. The crossings and their results are in the crossed-corner record (`doc/crossed.md`, written by `make crossed` at commit 2000e72). No run stopped on the simulator. Every row of the specification was met at every crossing, except the supply current, which the specification sets at tt only and which reached 74.5 uA at sf with 1.32 V and -40 C. The saturation margin at 5/8 VDD is at least 55.1 mV (sf at 1.08 V and 85 C), the tail stays between 16.3 and 23.1 uA at both range ends, the transfer is -3.20 % at worst (ff with wcs passives at 1.32 V and 85 C), and the amplifier's read transfer -1.85 % there. Two of the project's own aims are missed at crossings. The calibrated DC level is 5.008 mV at ff with wcs passives against the ±5 mV aim, and at ff and sf at 1.08 V and 85 C the NMOS boost loop has no gain left at the end of a 3 pF read, for the reason given in section 6. The fast crossing at 1.08 V and 85 C is kept in the sign-off as the row headroom_margin_low_supply (fast_hot at 1.08 V).
 
 ## 5 Blocks
 
@@ -144,7 +147,7 @@ Each block is one SPICE subcircuit in `blocks/`. The reasons for the sizes stand
 | mux4 | Per channel a T-switch of two transmission gates with its middle node held at vp while off, sum-side gates that turn on slowly, and a park pair to VSS whose middle node is pulled to VDD while the pad is selected |
 | drive | Inverter chain whose last stage drives the plate through a kit rppd resistor, for an edge of 50 to 70 ns that follows R across corners |
 | bias | Sum of a weak-inversion beta-multiplier current and a VGS/R current, weighted so that their process and temperature spreads cancel, with start-up |
-| chargeamp | Folded-cascode OTA with an NMOS pair and gain-boosted cascodes, Cf of 16 cap_cmim units in a common-centroid array with dummies, CMOS reset switch; drawn, 170 um by 315 um |
+| chargeamp | Folded-cascode OTA with an NMOS pair and gain-boosted cascodes, Cf of 16 cap_cmim units in a common-centroid array with dummies, CMOS reset switch; drawn, 170 um by 327 um |
 | dac | String of 240 identical rppd units, two-level 64:1 transmission-gate tree, decoupled vp, and the comparator reference half a unit above the 5/8 VDD node |
 | comparator | StrongARM latch with an NMOS pair of 8 um² each behind rppd and cap_cmim input isolation, inverters and a NOR latch on its outputs |
 | phase | Non-overlap generator with MOS delays and a master-slave select register clocked by the reset |
@@ -154,6 +157,6 @@ Each block is one SPICE subcircuit in `blocks/`. The reasons for the sizes stand
 
 Only the charge amplifier is drawn. The other blocks are simulated as schematics with estimated wire loads and junction areas. The SAR logic runs in Icarus Verilog through d_cosim and draws no supply current in simulation, so the supply current leaves the logic out. The noise figure is a .noise estimate with the reset open, because ngspice has no periodic noise analysis.
 
-The output stage keeps 50 mV of saturation margin with OUT at 5/8 VDD at every corner, but not at the end of a read of a 3 pF sensor at tt, slow_hot and fast_hot, where OUT falls to 0.27 to 0.31 V while the NMOS cascode and mirror need about 0.32 to 0.37 V. The NMOS cascode then enters triode for the rest of that read and the gain falls. Reads of sensors up to 2.2 pF keep the margin.
+The output stage keeps 50 mV of saturation margin with OUT at 5/8 VDD at every corner, but not at the end of a read of a 3 pF sensor at tt, slow_hot and fast_hot, where OUT falls to 0.28 to 0.32 V while the NMOS cascode and mirror need about 0.32 to 0.37 V. The NMOS cascode then enters triode for the rest of that read and the gain falls, and with fast NMOS at 1.08 V and 85 C its boost loop has no gain left. Reads of sensors up to 2.2 pF keep the margin.
 
 Magic in the installed kit counts each cap_cmim top plate to the substrate and adds an edge capacitance from the top plate to its own bottom plate. Both stay in the simulated netlist, so the extracted sum node carries about 40 fF and Cf about 19 fF more than drawn. The open items of the sign-off are listed in `signoff/pending`.

@@ -10,7 +10,7 @@ A weak pull-up of four long PMOS in series turns on an injection device whenever
 
 ### 2.1 Signal path
 
-The OTA is a folded cascode with an NMOS pair of 14 um by 0.8 um, biased near gm/ID 21 at typical. The pair is short because its gate charge reaches vp during the plate edge, and the DAC restores vp only slowly. The tail mirrors ibn by 35 to 4. Each PMOS folding source carries 1.09 to 1.17 times the tail current over the corners, so the output slews at the tail current in both directions and neither cascode branch empties. The folding current is set from ibn through XMB1, whose drain sits under a cascode (XMBC) with its gate on inp at the current density of XM1. XMB1 therefore sees the VDS of the tail at every code, and the folding-to-tail ratio holds over the DAC range while the tail itself moves with its VDS.
+The OTA is a folded cascode with an NMOS pair of 14 um by 0.8 um, biased near gm/ID 21 at typical. The pair is short because its gate charge reaches vp during the plate edge, and the DAC restores vp only slowly. The tail mirrors ibn by 35 to 4. Each PMOS folding source carries 1.11 to 1.18 times the tail current over the corners, so the output slews at the tail current in both directions and neither cascode branch empties. The folding current is set from ibn through XMB1, whose drain sits under a cascode (XMBC) with its gate on inp at the current density of XM1. XMB1 therefore sees the VDS of the tail at every code, and the folding-to-tail ratio holds over the DAC range while the tail itself moves with its VDS.
 
 The NMOS of the kit reaches a gm/gds of only about 30 to 40, so both output cascodes are boosted. A PMOS pair holds b2 at the replica voltage q2 for the NMOS cascode, and a PMOS pair behind two NMOS followers holds f2 at f1 for the PMOS cascode. The PMOS cascode gate comes from a replica over a long device in triode, which keeps the folding sources at VDSAT plus at least 50 mV from 1.08 to 1.32 V.
 
@@ -55,41 +55,40 @@ The reads are still settling at 400 ns, with a time constant near 50 ns after th
 
 ## 5 Performance
 
-The figures in the following table were printed by `signoff sim signoff/laksense.toml BENCH --corner CORNER -j 1` on the schematic, with the blocks as they stand. They come from the testbenches as they were before the amplifier was drawn (tail current by device name, read start at the plate's 2% crossing). The sign-off's own figures, on the extracted amplifier, are in the datasheet. Mismatch ranges are over the 20 fixed-seed samples of the same runs.
+The figures in the following table were printed by the testbenches named in `signoff run signoff/laksense.toml` of the CI run of commit 124d15d (`.ci/run` on a clean clone), with the amplifier extracted. The mismatch range is over the 20 fixed-seed samples of that run, which the sign-off runs at slow_cold only.
 
 | Figure | Bench | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Tail, vp 0.15 V below 5/8 VDD (uA) | headroom | 18.16 | 16.72 | 16.26 | 19.20 |
-| Tail, vp 0.15 V above 5/8 VDD (uA) | headroom | 20.34 | 19.46 | 18.26 | 20.95 |
-| Folding current over tail, 5/8 VDD | headroom | 1.143 | 1.094 | 1.147 | 1.174 |
-| Tail after settling (uA) | startup | 19.30 | 18.16 | 17.31 | 20.12 |
-| Settling after EN to 2% (us) | startup | 0.571 | 0.618 | 0.685 | 0.497 |
-| Settling after a 1 us supply ramp (us) | startup | 0.055 | 0.255 | 0.066 | 0.054 |
-| Settling after a 100 us supply ramp (us) | startup | -4.38 | -3.89 | -4.35 | -4.71 |
-| Charge amplifier supply, ibn excluded (uA) | startup | 48.2 | 43.3 | 43.3 | 51.7 |
-| Bias supply, ibn included (uA) | startup | 3.79 | 3.50 | 3.54 | 4.17 |
-| Overshoot, reset closed, ADC attached (%) | stability | 0.000 | 0.048 | 0.000 | 0.000 |
-| Overshoot, reset closed, ADC switch open (%) | stability | 0.049 | 1.84 | 0.060 | 0.031 |
-| Overshoot, reset open (%) | stability | 0.002 | 0.001 | 0.001 | 0.002 |
+| Tail, bottom of the DAC range (uA) | headroom | 18.30 | 16.08 | 16.49 | 20.27 |
+| Tail, top of the DAC range (uA) | headroom | 20.53 | 18.82 | 18.55 | 22.11 |
+| Folding current over tail, 5/8 VDD | headroom | 1.153 | 1.115 | 1.161 | 1.178 |
+| Settling after EN to 2% (us) | startup | 0.765 | 0.844 | 0.878 | 0.688 |
+| Settling after a 1 us supply ramp (us) | startup | 0.114 | 0.439 | 0.138 | 0.099 |
+| Settling after a 100 us supply ramp (us) | startup | -4.01 | -3.49 | -3.96 | -4.43 |
+| Charge amplifier supply, ibn excluded (uA) | startup | 49.7 | 43.1 | 45.0 | 55.4 |
+| Bias supply, ibn included (uA) | startup | 3.70 | 3.36 | 3.47 | 4.14 |
+| Overshoot, reset closed, ADC attached (%) | stability | 0.024 | 0.090 | 0.040 | 0.008 |
+| Overshoot, reset closed, ADC switch open (%) | stability | 0.069 | 1.96 | 0.068 | 0.048 |
+| Overshoot, reset open (%) | stability | 0.014 | 0.018 | 0.001 | 0.002 |
 | Overshoot, 2 pF read step (%) | stability | 0.000 | 0.000 | 0.000 | 0.000 |
-| Phase margin, NMOS boost loop (deg) | boost | 68.3 | 68.4 | 70.2 | 67.2 |
-| Phase margin, PMOS boost loop (deg) | boost | 61.5 | 59.0 | 63.5 | 62.4 |
-| Output noise, 1 kHz to 10 MHz (uVrms) | noise | 124 | 108 | 142 | 142 |
-| Open-loop gain at 5/8 VDD out (dB) | noise | 83.6 | 85.6 | 79.8 | 81.7 |
-| DC error of the noise operating point (mV) | noise | 4.0 | 7.7 | 3.6 | -1.2 |
-| Read transfer error (%) | read | -0.09 | 0.12 | -0.69 | -0.35 |
-| Read transfer error, 20 samples (%) | read | -0.44 to 0.06 | -0.09 to 0.94 | -2.06 to -0.19 | -1.05 to -0.10 |
-| Read settling, 400 ns against 3 us (mV) | read | 0.12 | 0.02 | 0.41 | 0.32 |
-| Peak of sum during the plate edge (V) | read | 1.08 | 0.98 | 0.97 | 1.19 |
+| Phase margin, NMOS boost loop (deg) | boost | 68.6 | 68.8 | 69.7 | 67.4 |
+| Phase margin, PMOS boost loop (deg) | boost | 57.4 | 56.7 | 58.7 | 57.4 |
+| Output noise, 1 kHz to 10 MHz (uVrms) | noise | 125 | 109 | 142 | 143 |
+| Open-loop gain at 5/8 VDD out (dB) | noise | 84.3 | 86.5 | 80.6 | 82.2 |
+| DC error of the noise operating point (mV) | noise | 4.7 | 8.2 | 4.4 | -0.1 |
+| Read transfer error (%) | read | -0.72 | -0.53 | -1.24 | -0.88 |
+| Read transfer error, 20 samples (%) | read | - | -1.00 to 0.34 | - | - |
+| Read settling, 400 ns against 3 us (mV) | read | 0.12 | 0.04 | 0.38 | 0.23 |
+| Peak of sum during the plate edge (V) | read | 1.08 | 0.98 | 0.97 | 1.18 |
 
-A settling time after the 100 us ramp is negative because the tail is within 2% before the supply reaches its final value. In the whole channel (`signoff sim signoff/laksense.toml channel`, schematic) the supply current at tt is 67.9 uA with the logic still in d_cosim, and the transfer error is -0.50% at tt and -0.78% at fast_hot, where the droop is 0.22 mV. Each phase margin is the worse of the two output levels, 5/8 VDD and the end of a 3 pF read.
+A settling time after the 100 us ramp is negative because the tail is within 2% before the supply reaches its final value. The start-up testbench begins with EN low, and at slow_cold its operating point converges only through ngspice's transient fallback, which the sign-off notes. In the whole channel of the same run the supply current at tt is 69.2 uA with the logic still in d_cosim, and the transfer error is -0.88% at tt and -0.96% at fast_hot, where the droop is 0.40 mV. Each phase margin is the worse of the two output levels, 5/8 VDD and the end of a 3 pF read.
 
 ## 6 Open points
 
 The headroom row is missed at tt, slow_hot and fast_hot at the end of a 3 pF read, for the reason given in section 3. It is met in unity feedback at every corner.
 
-The read transfer at slow_hot reaches -2.06% in one of 20 mismatch samples, against a plan limit of 2% that is held only at slow_cold. The reads are still settling at 400 ns there, and a larger tail would help at the cost of the folding ratio or of supply current.
+The read transfer under mismatch is held only at slow_cold. In development runs of the first cut it reached -2.06% in one of 20 mismatch samples at slow_hot, against the project's limit of 2%, and that run has not been repeated on the present amplifier. The reads are still settling at 400 ns there, and a larger tail would help at the cost of the folding ratio or of supply current.
 
-The tail current is 16.26 uA at the bottom code at slow_hot, 0.26 uA above the lower bound. A cascode cannot be added, because at the bottom code at slow_cold the tail node leaves room for one device only.
+The tail current is 16.08 uA at the bottom code at slow_cold, 0.08 uA above the lower bound, and the supply current at tt leaves 0.8 uA below its limit, so the bias has little room either way. A cascode cannot be added to the tail, because at the bottom code at slow_cold the tail node leaves room for one device only.
 
 The charge amplifier is drawn, and every testbench that holds it simulates its extracted netlist. Net names survive extraction and device names do not, so the boost testbench reaches b2, f2, g8 and lf2 by name, the headroom testbench reads its device listing through benches/margins.py, and the start-up testbench settles on the supply currents of the bias and of the amplifier (its tail and folding currents are mirrored from ibn).

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The charge amplifier is drawn as one cell, chargeamp, of 170.2 um by 315.3 um (53,675 um² as the sign-off reports it). The OTA sits in seven transistor rows at the bottom and Cf in a 6 by 6 array of cap_cmim units above it. The script layout/chargeamp.py places the kit's PCells and draws every wire, and `make layout` writes build/layout/chargeamp.gds. Its device table mirrors blocks/chargeamp.spice, so a change of size or connection in the schematic is a change of one line in the table.
+The charge amplifier is drawn as one cell, chargeamp, of 170.2 um by 327.3 um (55,718 um² as the sign-off reports it). The OTA sits in seven transistor rows at the bottom and Cf in a 6 by 6 array of cap_cmim units above it. The script layout/chargeamp.py places the kit's PCells and draws every wire, and `make layout` writes build/layout/chargeamp.gds. Its device table mirrors blocks/chargeamp.spice, so a change of size or connection in the schematic is a change of one line in the table.
 
 Every transistor is drawn as one-finger PCell units of equal size, m times split units for each device. The units of a group are interleaved about the group's centre and have one dummy at each end. A dummy has its gate, source and drain on its own rail (VSS for NMOS, VDD for PMOS), so LVS drops it. The rows hold the groups listed in the following table, from the bottom up.
 
@@ -43,24 +43,24 @@ Each dummy has its two plates joined by a tab outside its MIM (TopMetal1 and Met
 
 ## 4 Results
 
-The figures in the following table come from `signoff run signoff/chargeamp.toml -j 2`, which ended SIGNOFF PASS in 139 s on two cores.
+The figures in the following table come from `signoff run signoff/chargeamp.toml` in the CI run of commit 124d15d (`.ci/run` on a clean clone), which ended SIGNOFF PASS in 79 s on eight cores.
 
 | Check | Result | Time (s) |
 |---|---|---|
-| DRC, kit KLayout deck (main and maximal rules, no density) | 0 errors | 71 |
+| DRC, kit KLayout deck (main and maximal rules, no density) | 0 errors | 11 |
 | LVS against blocks/chargeamp.spice | 61 devices and 9 ports match | 3 |
-| Extraction (capacitance only) | 996.6 fF of wiring in all | 2 |
-| Stability row at four corners | met | 132 |
-| Planted fault (one Cf unit off sum) | caught by LVS | 6 |
+| Extraction (capacitance only) | 1038.3 fF of wiring in all | 2 |
+| Stability row at four corners | met | 73 |
+| Planted fault (one Cf unit off sum) | caught by LVS | 5 |
 
 The stability testbench drives the extracted amplifier alone. Each copy gets its bias as 2 uA into ibn from a source with 20 MOhm and 50 fF across it, so the current enters through the amplifier's own diode XMNB. Four copies take a small step each. With the reset closed, inp steps by 10 mV through 1 kOhm with the ADC (1 kOhm and 2 pF) on OUT or with OUT carrying only 0.25 pF. With the reset open, a 40 mV plate step reaches sum through a 2 pF sensor, again with and without the ADC. The overshoot is taken beyond the level 2 us after the step, and overshoot_pct is the worst of the four cases. The overshoot at each corner is listed in the following table, beside the same testbench on the schematic (`signoff sim signoff/chargeamp.toml stability --corner CORNER --schematic`).
 
 | Corner | Extracted (%) | Worst case | Schematic (%) |
 |---|---|---|---|
-| tt | 0.123 | reset open, light load | 0.048 |
-| slow_cold | 1.683 | reset closed, light load | 1.499 |
-| slow_hot | 0.069 | reset open, light load | 0.065 |
-| fast_hot | 0.041 | reset open, light load | 0.032 |
+| tt | 0.141 | reset open, light load | 0.079 |
+| slow_cold | 1.800 | reset closed, light load | 1.923 |
+| slow_hot | 0.082 | reset open, light load | 0.085 |
+| fast_hot | 0.064 | reset open, light load | 0.067 |
 
 ## 5 Extraction of Cf and the sum node
 
@@ -77,10 +77,10 @@ The kit's cap_cmim model gives 1.5 fF/um² of area and 0.04 fF/um of perimeter (
 | of which 16 times a lone unit | 19.2 |
 | of which on the amplifier side (reset switch, tracks) | 9.8 |
 | Cf, extracted (model and wiring) | 8068.6 |
-| sum to VSS, extracted | 68.8 |
-| sum to every net but out, extracted | 74.3 |
+| sum to VSS, extracted | 68.9 |
+| sum to every net but out, extracted | 74.5 |
 | of which 16 top plates to the substrate (lone unit) | 40.4 |
-| out to VSS, extracted | 87.3 |
+| out to VSS, extracted | 89.0 |
 
 The extraction is wrong in two places, both on the unit itself. A lone unit, which has no wiring at all, extracts 2.52 fF from its top plate to the substrate, although the top plate lies wholly over its own bottom plate and sees no substrate. This is the plate's TopMetal1 area at the TopMetal1-to-substrate coefficient with part of its edge, so the sum node is 40.4 fF too high. The same unit also extracts 1.20 fF from the top plate's edge to the margin of its own bottom plate, next to the model's perimeter term, which puts 19.2 fF of the array's 27.4 fF between sum and out. Without these two errors the array's wiring between sum and out would be 8.2 fF against the hand figure of at most 6.4 fF, and the extracted sum node about 34 fF. Both errors add capacitance (40 fF on sum, 0.24% on Cf), and both stay in the netlist that the stability row simulates. The layout is not changed to hide them.
 
@@ -88,4 +88,4 @@ The extraction is wrong in two places, both on the unit itself. A lone unit, whi
 
 The Magic extraction of cap_cmim in the installed kit counts each top plate to the substrate and adds an edge term to its own bottom plate (section 5). This stays open with a 'tool:' reason until the kit's fix is installed.
 
-At slow_cold the light-load overshoot with the reset closed is 1.68% extracted against 1.50% on the schematic. With the wiring capacitance of the boost nodes (g6, gd6, lf1, lf2, hs, g8, gd8, gs, b2 and q2) deleted from the extracted netlist of the sign-off run, the same deck gives 0.33%, and with that of g6 alone 1.44%. The boost loops, not the main signal path, therefore set the light-load overshoot, and any later change to the boost amplifiers should be checked on the extracted netlist.
+At slow_cold the light-load overshoot with the reset closed is 1.80% extracted against 1.92% on the schematic. In the first drawn revision it was 1.68% extracted against 1.50%, and with the wiring capacitance of the boost nodes (g6, gd6, lf1, lf2, hs, g8, gd8, gs, b2 and q2) deleted from that extracted netlist the same deck gave 0.33%, and with that of g6 alone 1.44%. The boost loops, not the main signal path, therefore set the light-load overshoot, and any later change to the boost amplifiers should be checked on the extracted netlist.
