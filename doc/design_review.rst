@@ -308,9 +308,11 @@ each.
      - Every channel, calibration, range and crosstalk deck uses gear with
        reltol 1e-3, the KLU solver, a 10 ns step limit and a 1 TOhm shunt
        from every node to ground.
-     - a calibration at slow_cold with a second seed set (``--seed 2``), in
-       which the nominal run and all 20 samples finished; the crossed-corner
-       runs of the calibration and channel testbenches (``make crossed``)
+     - a calibration at slow_cold with a second seed set (``--seed 2``, at
+       commit f3489ce), in which the nominal run and all 20 samples
+       finished; the crossed-corner runs of the calibration and channel
+       testbenches (``make crossed`` at commit 2000e72), none of which
+       stopped
    * - R30
      - After a channel change the new pad, parked at 0 V, joined the sum
        node at once and OUT fell to -0.34 V at fast_hot.

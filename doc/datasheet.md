@@ -100,7 +100,7 @@ The figures in this section come from `signoff run signoff/laksense.toml` in the
 | out_min | V | 3.103e-05 | 2.821e-05 | 2.927e-05 | 3.392e-05 | chargeamp extracted |
 | sum_leakage | pA | - | - | - | -167.5 | chargeamp extracted |
 
-In the same run all 20 fixed-seed mismatch samples at slow_cold calibrated to within 20 mV of 5/8 VDD (dc_level_mismatch, mean 1.0), with DC errors from -3.99 to +9.06 mV (dc_level_spread, limit ±12 mV). The read transfer of the amplifier alone over 20 samples at slow_cold ran from -1.00 to +0.34 % (read_transfer_mismatch), and the comparator offset over 20 samples at slow_cold had a sigma of 2.57 mV. The drawn amplifier's own configuration gave an overshoot of 1.80 % at slow_cold (0.14, 0.08 and 0.06 % at tt, slow_hot and fast_hot) on its extracted netlist alone, with zero DRC errors and an LVS match. The lowest OUT of a channel run is the 0 V of power-up at every corner, so OUT never falls below VSS in a channel change. The supply current leaves out the logic, which runs in d_cosim, and is 78.6 uA at fast_hot, where the row does not bind. A second seed set (`signoff sim signoff/laksense.toml calibration --corner slow_cold --samples 20 --seed 2`, run before the amplifier's margins were mended) calibrated every sample within -5.03 to +7.88 mV.
+In the same run all 20 fixed-seed mismatch samples at slow_cold calibrated to within 20 mV of 5/8 VDD (dc_level_mismatch, mean 1.0), with DC errors from -3.99 to +9.06 mV (dc_level_spread, limit ±12 mV). The read transfer of the amplifier alone over 20 samples at slow_cold ran from -1.00 to +0.34 % (read_transfer_mismatch), and the comparator offset over 20 samples at slow_cold had a sigma of 2.57 mV. The drawn amplifier's own configuration gave an overshoot of 1.80 % at slow_cold (0.14, 0.08 and 0.06 % at tt, slow_hot and fast_hot) on its extracted netlist alone, with zero DRC errors and an LVS match. The lowest OUT of a channel run is the 0 V of power-up at every corner, so OUT never falls below VSS in a channel change. The supply current leaves out the logic, which runs in d_cosim, and is 78.6 uA at fast_hot, where the row does not bind. A second seed set (`signoff sim signoff/laksense.toml calibration --corner slow_cold --samples 20 --seed 2` at commit f3489ce, whose circuits are those of the CI run) calibrated every sample, with DC errors from -3.95 to +7.87 mV.
 
 The limits of the rows are given in the following table.
 

@@ -123,4 +123,4 @@ The CPU times of the calibration testbench at slow_cold with the extracted ampli
 | KLU | 10 ns | 1 kOhm | 199 | 30 | 2.29 |
 | KLU | 20 ns | 1 kOhm | 199 | 30 | 2.22 |
 
-`signoff sim signoff/laksense.toml calibration --corner slow_cold --samples 20 --seed 2` with the shunt ran the nominal and all 20 samples through, with DC errors of 2.28 mV and -5.03 to +7.88 mV. The range testbench runs once for each end of the DAC range, so no run holds two calibrations.
+`signoff sim signoff/laksense.toml calibration --corner slow_cold --samples 20 --seed 2` with the shunt ran the nominal and all 20 samples through, with DC errors of 2.28 mV and -5.03 to +7.88 mV, and again on the amplifier with its crossed-corner margins (commit f3489ce) with 1.69 mV and -3.95 to +7.87 mV. The longest of those runs took 238 s with eight runs on the machine. The range testbench runs once for each end of the DAC range, so no run holds two calibrations.
