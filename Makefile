@@ -15,7 +15,7 @@ RTL     := rtl/laksense_sar.sv
 COSIM   := tb/laksense_sar_cosim.sv
 VVP     := build/rtl/laksense_sar.vvp
 
-.PHONY: all rtl channel test signoff gmid leakage figures crossed layout extract layout-figure clean
+.PHONY: all rtl logic datasheet channel test signoff gmid leakage figures crossed layout extract layout-figure clean
 
 all: rtl
 
@@ -30,31 +30,61 @@ $(VVP): $(RTL) $(COSIM)
 	iverilog -g2012 -o $@ $(COSIM) $(RTL)
 
 # ==============================================================================
+# Logic in kit cells for the channel testbench
+# ==============================================================================
+
+CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CELL_LIB := $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+GATES    := build/logic/laksense_sar.json
+
+logic: build/logic/laksense_sar.spice
+
+$(GATES): $(RTL)
+	mkdir -p $(dir $@)
+	yosys -q -l build/logic/synth.log -p "read_slang $(RTL); hierarchy -check -top laksense_sar; \
+	    synth -top laksense_sar -flatten; dfflibmap -liberty $(CELL_LIB); abc -liberty $(CELL_LIB); \
+	    hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; splitnets -ports; opt_clean -purge; \
+	    stat -liberty $(CELL_LIB); write_json $@; write_verilog -noattr $(basename $@).v"
+
+build/logic/laksense_sar.spice: $(GATES) tools/logic_spice.py
+	$(PYTHON) tools/logic_spice.py $(GATES) $(CELLS)/spice/sg13g2_stdcell.spice $@ --top laksense_sar
+
+# ==============================================================================
 # Runs
 # ==============================================================================
 
-channel: rtl extract
+channel: rtl logic extract
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
 leakage: extract
 	signoff sim $(CONFIG) leakage --corner fast_hot
 
-signoff: rtl extract
+signoff: rtl logic extract
 	signoff run $(CONFIG)
 
-crossed: rtl extract
+crossed: rtl logic extract
 	$(PYTHON) tools/crossed.py $(CROSSED_BENCHES) -j $(JOBS)
 
 gmid:
 	$(PYTHON) model/gmid.py --out doc/gmid
 
-figures: rtl extract
+figures: rtl logic extract
 	signoff sim $(CONFIG) channel --corner tt --out build/signoff/figures_tt
 	signoff sim $(CONFIG) channel --corner slow_cold --samples 0 --out build/signoff/figures_slow_cold
 	$(PYTHON) tools/plot_channel.py build/signoff/figures_tt/spec/channel/tt/channel_waves.txt \
 	    doc/figures/channel_tt.png --title "Channel at tt: calibration, reads on three channels, held read"
 	$(PYTHON) tools/plot_channel.py build/signoff/figures_slow_cold/spec/channel/slow_cold/channel_waves.txt \
 	    doc/figures/channel_slow_cold.png --title "Channel at slow_cold: calibration, reads on three channels, held read"
+
+# ==============================================================================
+# Datasheet
+# ==============================================================================
+
+# the sign-off folder of a CI run, kept from .ci/run
+RUN ?= build/signoff/laksense
+
+datasheet:
+	$(PYTHON) tools/datasheet.py $(RUN)
 
 # ==============================================================================
 # Layout

@@ -4,7 +4,21 @@ laksense channel testbench
 * ------------------------------------------------------------------------------
 
 .include benches/channel_board.inc
+
+* ==============================================================================
+* Logic
+* ==============================================================================
+* The SAR runs in Icarus through d_cosim, or with logic_cells = 1 as its
+* synthesised netlist of kit cells (make supply), which costs about twice the
+* CPU time of the run and is kept for the supply current record.
+.param logic_cells = 0
+.param gate_level  = {logic_cells}
+.if (gate_level == 1)
+.include benches/sar_cells.inc
+.options cshunt=1e-16
+.else
 .include benches/sar_logic.inc
+.endif
 
 * ==============================================================================
 * Channel
@@ -58,7 +72,7 @@ VADD  add      0  pwl(0 1 13.6u 1 13.602u 0)
 .control
 save v(out) v(xch.vp) v(done) v(drvpad) v(xch.xcore.drv) v(xch.xcore.sum) v(clk)
 save v(xch.xcore.sel0m) v(xch.xcore.sel1m) v(xch.xcore.rst) v(add) i(VSUP) v(vdd)
-save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xch.xcore.tap) v(strobe)
 run
 
 let vsup = 0
@@ -341,6 +355,7 @@ echo "function_ok = $&ok"
 
 * waveforms for the datasheet's figures
 wrdata channel_waves.txt v(out) v(xch.vp) v(drvpad) v(done)
+wrdata channel_trials.txt v(out) v(xch.xcore.tap) v(strobe)
 .endc
 
 .end

@@ -69,8 +69,9 @@ module laksense_sar (
 
     // Flags that gate the clock low phase change only while clk is high, and
     // the strobe enable only while clk is low, so no request glitches.
-    logic plate;
-    logic sel_change;
+    logic       plate;
+    logic       sel_change;
+    logic [2:0] judged;
 
     assign sel_change = done && (sel_taken != sel_req);
 
@@ -79,7 +80,9 @@ module laksense_sar (
             hold    <= 1'b1;
             plate   <= 1'b0;
             sel_req <= 2'b00;
+            judged  <= 3'd0;
         end else begin
+            judged <= step;
             hold  <= sel_change;
             plate <= done && !sel_change;
             if (done)
@@ -91,8 +94,9 @@ module laksense_sar (
     // Trial code and requests
     // ==========================================================================
 
-    // While clk is high the next trial code already holds the latched decision,
-    // so the register update at the falling edge leaves the DAC inputs alone.
+    // From the strobe on, the code holds the latched decision and the next trial
+    // bit. It is selected by the step taken at the rise, not by clk, so the code
+    // does not fall back to the old trial while the falling-edge registers update.
     logic [5:0] trial_bit, next_bit, decided;
 
     always_comb begin
@@ -103,7 +107,7 @@ module laksense_sar (
         if (step >= 3'd1 && step <= 3'd5)
             next_bit[3'd5 - step] = 1'b1;
         decided = bits;
-        if (clk && strobe_en)
+        if (strobe_en && judged == step)
             decided = (bits & ~trial_bit) | (~cmp ? trial_bit : 6'b000000) | next_bit;
         else if (step >= 3'd1 && step <= 3'd6)
             decided = bits | trial_bit;

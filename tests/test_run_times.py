@@ -12,11 +12,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 import run_times  # noqa: E402
 
 
-def make_run(root, bench, corner, seconds, start=1_000_000.0):
+def make_run(root, bench, corner, seconds, start=1_000_000.0, command=False):
     folder = root / "spec" / bench / corner
     folder.mkdir(parents=True)
-    deck = folder / "run.sp"
-    log = folder / "run.log"
+    deck = folder / ("command.log.cmd" if command else "run.sp")
+    log = folder / ("command.log" if command else "run.log")
     deck.write_text("* deck\n")
     log.write_text("log\n")
     os.utime(deck, (start, start))
@@ -39,6 +39,19 @@ def test_longest_first_in_either_order(tmp_path, order):
     name, seconds = run_times.run_times(tmp_path)[0]
     assert seconds == pytest.approx(200.0)
     assert name == ("calibration/slow_cold" if order[1] > order[0] else "calibration/tt")
+
+
+def test_command_runs_are_timed(tmp_path):
+    make_run(tmp_path, "flow", "tt", 110.0, command=True)
+    make_run(tmp_path, "noise", "tt", 6.0)
+    assert run_times.run_times(tmp_path)[0] == ("flow/tt", pytest.approx(110.0))
+
+
+def test_command_without_log_fails(tmp_path):
+    folder = make_run(tmp_path, "model", "tt", 50.0, command=True)
+    (folder / "command.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        run_times.run_times(tmp_path)
 
 
 def test_missing_log_fails(tmp_path):

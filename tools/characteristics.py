@@ -118,11 +118,13 @@ def extracted_cells(run, bench, corner, settings=()):
     return cells
 
 
-def label_from_runs(table, benches, run):
+def label_from_runs(table, benches, run, skip=()):
     for entry in table.values():
         row = entry["row"]
         if row not in benches:
             raise ValueError(f"row {row} is not in the configuration")
+        if benches[row] in skip:
+            continue
         found = set()
         for corner in CORNERS:
             if corner in entry:

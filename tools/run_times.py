@@ -6,7 +6,8 @@
 
 signoff writes run.sp into a run's folder before ngspice starts and ngspice
 writes run.log until it stops, so the difference of their modification times
-is the run's wall time. Each run is one ngspice thread.
+is the run's wall time. A command testbench's run has command.log.cmd and
+command.log in their place. Each run is one thread at a time.
 """
 
 import argparse
@@ -20,13 +21,15 @@ def run_times(out_folder):
     if not spec.is_dir():
         raise FileNotFoundError(f"no spec folder in {out_folder}")
     times = []
-    for deck in sorted(spec.glob("*/*/run.sp")):
-        log = deck.with_name("run.log")
+    starts = [(deck, "run.log") for deck in spec.glob("*/*/run.sp")]
+    starts += [(command, "command.log") for command in spec.glob("*/*/command.log.cmd")]
+    for deck, log_name in sorted(starts):
+        log = deck.with_name(log_name)
         if not log.exists():
-            raise FileNotFoundError(f"{deck.parent} has no run.log")
+            raise FileNotFoundError(f"{deck.parent} has no {log_name}")
         seconds = log.stat().st_mtime - deck.stat().st_mtime
         if seconds < 0:
-            raise ValueError(f"{deck.parent}: run.log is older than run.sp")
+            raise ValueError(f"{deck.parent}: {log_name} is older than {deck.name}")
         times.append((f"{deck.parent.parent.name}/{deck.parent.name}", seconds))
     if not times:
         raise FileNotFoundError(f"no testbench run below {spec}")
