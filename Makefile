@@ -15,7 +15,8 @@ RTL     := rtl/laksense_sar.sv
 COSIM   := tb/laksense_sar_cosim.sv
 VVP     := build/rtl/laksense_sar.vvp
 
-.PHONY: all rtl logic datasheet channel test signoff gmid leakage figures crossed layout extract layout-figure clean
+.PHONY: all rtl logic datasheet channel test signoff gmid leakage figures crossed layout extract layout-figure clean \
+        model-runs model-linearity model-noise model-yield model-records
 
 all: rtl
 
@@ -100,6 +101,33 @@ extract: layout
 layout-figure: layout
 	$(PYTHON) tools/plot_layout.py build/layout/chargeamp.gds doc/figures/chargeamp_layout.png \
 	    --title "Charge amplifier as drawn (chargeamp)"
+
+# ==============================================================================
+# Model records
+# ==============================================================================
+# The model testbench runs at tt and at the supply and temperature ends, and
+# the records are written from the figures that it printed. A record that
+# misses its limit is written all the same.
+
+MODEL_OUT      := build/model
+MODEL_DOC      := doc/model
+MODEL_SETTINGS := tt vdd_1.08 vdd_1.32 temp_-40 temp_85
+MODEL_COMMIT   ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo ' with uncommitted changes')
+
+model-runs: extract
+	$(PYTHON) model/records.py run $(MODEL_SETTINGS) --out $(MODEL_OUT) --jobs 3
+
+model-linearity:
+	$(PYTHON) model/records.py linearity --out $(MODEL_OUT) --doc $(MODEL_DOC) --commit "$(MODEL_COMMIT)"
+
+model-noise:
+	$(PYTHON) model/records.py noise --out $(MODEL_OUT) --doc $(MODEL_DOC) --commit "$(MODEL_COMMIT)"
+
+model-yield:
+	$(PYTHON) model/records.py yield --out $(MODEL_OUT) --doc $(MODEL_DOC) --commit "$(MODEL_COMMIT)"
+
+model-records: model-runs
+	$(MAKE) model-linearity model-noise model-yield
 
 # ==============================================================================
 # Tests

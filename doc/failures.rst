@@ -412,3 +412,28 @@ machine.
        which the DAC restores only slowly.
      - The input pair and XMBC are 0.8 um long. The read transfer there is
        -1.85 % and the channel's transfer -3.46 %.
+
+6 Logic sign-off
+================
+
+The failures met while the logic was verified are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Where
+     - Failure and cause
+     - Fix
+   * - SAR code at the CLK fall
+     - The self-checking SAR testbench found that code changed twice at every
+       CLK fall of the search (for example 010000, 100000 and back to 010000
+       at the fall at 7 us), 1254 failed checks in all. The code mux chose
+       the decided code by CLK, so it fell back to the old trial code before
+       the falling-edge registers had taken the decision. In silicon this is
+       a pulse of about one clock-to-output delay on the DAC inputs.
+     - A 3-bit register takes the step at each CLK rise, and the code uses
+       the decision while that register equals the step, so the code holds
+       until the registers have updated. The calibration testbench at tt gave
+       the same DC error, code and calibration time before and after.

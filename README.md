@@ -20,22 +20,8 @@ Every analog block is a hand-written SPICE subcircuit in `blocks/`, sized from t
 
 The figures below come from `.ci/run` on a clean clone of commit 124d15d with the shared documents beside it, on 2026-12-20. `signoff/chargeamp.toml` ended SIGNOFF PASS and `signoff/laksense.toml` SIGNOFF OPEN, and CI took 1233 s on 8 cores, with 153.8 core-minutes in all and a longest single run of 257.9 s (a calibration sample at slow_cold). The charge amplifier is drawn, and every figure whose testbench holds it comes from its extracted netlist (capacitance only, with its parallel transistor units merged). The other blocks are schematics with estimated wire loads and junction areas. The specification's rows are listed in the following table, each with its worst value over the corners.
 
-| Row | Limit | Worst | Corner | Netlist | Status |
-|---|---|---|---|---|---|
-| Output DC level after calibration, from 5/8 VDD | ±20 mV | 3.28 mV | slow_hot | amplifier extracted | met |
-| DC level within 20 mV, 20 mismatch samples at slow_cold | at least 0.95 | 1.0 (20 of 20, -3.99 to +9.06 mV) | slow_cold | amplifier extracted | met |
-| Calibration done after EN, worse EN phase | at most 10 us | 9.50 us | slow_cold | amplifier extracted | met |
-| Transfer against -VDD/Cf at 400 ns, mux and ESD included | ±5 % | -2.16 % | slow_hot | amplifier extracted | met |
-| Output noise, 1 kHz to 10 MHz, reset open (.noise estimate) | at most 300 uV | 143 uV | fast_hot | amplifier extracted | met |
-| Droop over 10 us after the drive step | ±2 mV | 0.40 mV | fast_hot | amplifier extracted | met |
-| Supply current, plate toggling at 1 MHz into four sensors (logic left out) | at most 70 uA | 69.2 uA | tt | amplifier extracted | met |
-| Whole channel works, typical and every corner | 1 | 1 | all | amplifier extracted | met |
-| Charge amplifier overshoot, every load and step | at most 5 % | 1.96 % | slow_cold | amplifier extracted | met |
-| Drawn charge amplifier alone, overshoot (its own configuration) | at most 5 % | 1.80 % | slow_cold | extracted | met |
-| Bias and amplifier settled within 2 % after EN or a supply ramp | at most 2 us | 0.88 us | slow_hot | amplifier extracted | met |
-| Crosstalk from a 200 mV step on an off channel (stretch) | ±0.5 mV | 0.022 mV | slow_hot | amplifier extracted | met |
-| Model agreement, resolution (stretch) | ±3 %, 1 fF | | | | open: model not built |
-| Logic testbench, reset test, flow slack and routing | | | | | open: not built |
+<!-- results begin -->
+<!-- results end -->
 
 The drawn amplifier passed the kit's DRC with zero errors and matched its schematic in LVS, and the planted layout fault (one Cf unit's top plate off sum) and the planted circuit fault (a short reset-phase delay) were both caught. The project's own rows were met in the same run except one. The least saturation margin at 5/8 VDD is 52.3 mV (slow_cold, limit 50), the tail stays between 16.1 and 22.1 uA at both range ends, the gain-boost loops keep at least 56.7 degrees of phase margin, and the comparator's offset sigma is 2.57 mV. The margin at the end of a 3 pF read (-130 mV at fast_hot) is out of reach for this output stage and is listed in `signoff/pending` with its analysis, as are the parts not built yet. The supply current at tt leaves 0.8 uA for the logic, which is not yet simulated at transistor level. The datasheet lists every row at every corner.
 

@@ -62,64 +62,10 @@ A new SEL is registered at a CLK fall once DONE is high. It reaches the mux only
 
 The figures in this section come from `signoff run signoff/laksense.toml` in the CI run of commit 124d15d on 2026-12-20 (`.ci/run` on a clean clone). The charge amplifier is drawn, and every testbench that holds it simulates its extracted netlist, with capacitance only and its parallel transistor units merged. The other blocks are schematics with estimated wire loads and junction areas. The table was written by `tools/characteristics.py` from that run's `spec/values.csv` and run folders. It lists every row at every corner at which it is judged, and a dash marks a corner at which the row is not judged. The rows from range_ends onwards are the project's own block limits, held besides the specification's. A row run at two settings of its testbench (the range end, or a lower supply at fast_hot) has a line for each.
 
-| Row | Unit | tt | slow_cold | slow_hot | fast_hot | Netlist |
-|---|---|---|---|---|---|---|
-| dc_level | mV | 2.935 | 1.689 | 3.283 | 2.634 | chargeamp extracted |
-| cal_time | us | 9.5 | 9.501 | 9.501 | 9.5 | chargeamp extracted |
-| transfer | % | -0.8787 | -0.8337 | -2.164 | -0.9648 | chargeamp extracted |
-| noise | uV | 125.4 | 108.9 | 142.1 | 143.2 | chargeamp extracted |
-| droop | mV | - | - | - | 0.4042 | chargeamp extracted |
-| supply_current | uA | 69.17 | - | - | - | chargeamp extracted |
-| function_tt |  | 1 | - | - | - | chargeamp extracted |
-| function |  | 1 | 1 | 1 | 1 | chargeamp extracted |
-| stability | % | 0.06905 | 1.962 | 0.06808 | 0.04802 | chargeamp extracted |
-| startup | us | 0.7651 | 0.8437 | 0.8781 | 0.6882 | chargeamp extracted |
-| crosstalk | mV | 0.0073 | 0.0158 | 0.0222 | 0.0007 | chargeamp extracted |
-| range_ends (range_end=0) |  | - | 1 | - | - | chargeamp extracted |
-| range_ends (range_end=1) |  | - | 1 | - | - | chargeamp extracted |
-| vp_settling | ns | 147.8 | 175.1 | 176.1 | 124.2 | schematic |
-| tap_settling | ns | 185 | 217.2 | 220.9 | 155.6 | schematic |
-| tree_resistance | kOhm | 3.974 | 18.76 | 8.905 | 2.314 | schematic |
-| decision_time | ns | 1.457 | 1.753 | 2.275 | 1.284 | schematic |
-| reset_gap | ns | 16.97 | 20.51 | 29.67 | 15.7 | schematic |
-| plate_gap | ns | 16.37 | 19.24 | 28.48 | 15.3 | schematic |
-| select_in_reset |  | 0 | 0 | 0 | 0 | schematic |
-| plate_edge_rise | ns | 59.35 | 64.94 | 66.45 | 53.78 | schematic |
-| plate_edge_fall | ns | 58.98 | 64.37 | 65.88 | 53.83 | schematic |
-| path_resistance | kOhm | 1.012 | 2.955 | 1.979 | 0.576 | schematic |
-| read_transfer | % | -0.716 | -0.526 | -1.238 | -0.8827 | chargeamp extracted |
-| headroom_margin | mV | 66.08 | 52.29 | 60.22 | 69.81 | chargeamp extracted |
-| headroom_margin_low_supply (vdd=1.08) | mV | - | - | - | 58.69 | chargeamp extracted |
-| headroom_read_end | mV | -26.82 | 52.15 | -61.91 | -130.3 | chargeamp extracted |
-| tail_low | uA | 18.3 | 16.08 | 16.48 | 20.27 | chargeamp extracted |
-| tail_high | uA | 20.53 | 18.82 | 18.55 | 22.11 | chargeamp extracted |
-| boost_phase_margin | deg | 57.4 | 56.67 | 58.66 | 57.37 | chargeamp extracted |
-| dc_level_centred | mV | 2.935 | 1.689 | 3.283 | 2.634 | chargeamp extracted |
-| range_end_transfer (range_end=0) | % | - | -0.842 | - | - | chargeamp extracted |
-| range_end_transfer (range_end=1) | % | - | -1.008 | - | - | chargeamp extracted |
-| out_min | V | 3.103e-05 | 2.821e-05 | 2.927e-05 | 3.392e-05 | chargeamp extracted |
-| sum_leakage | pA | - | - | - | -167.5 | chargeamp extracted |
+<!-- rows begin -->
+<!-- rows end -->
 
 In the same run all 20 fixed-seed mismatch samples at slow_cold calibrated to within 20 mV of 5/8 VDD (dc_level_mismatch, mean 1.0), with DC errors from -3.99 to +9.06 mV (dc_level_spread, limit ±12 mV). The read transfer of the amplifier alone over 20 samples at slow_cold ran from -1.00 to +0.34 % (read_transfer_mismatch), and the comparator offset over 20 samples at slow_cold had a sigma of 2.57 mV. The drawn amplifier's own configuration gave an overshoot of 1.80 % at slow_cold (0.14, 0.08 and 0.06 % at tt, slow_hot and fast_hot) on its extracted netlist alone, with zero DRC errors and an LVS match. The lowest OUT of a channel run is the 0 V of power-up at every corner, so OUT never falls below VSS in a channel change. The supply current leaves out the logic, which runs in d_cosim, and is 78.6 uA at fast_hot, where the row does not bind. A second seed set (`signoff sim signoff/laksense.toml calibration --corner slow_cold --samples 20 --seed 2` at commit f3489ce, whose circuits are those of the CI run) calibrated every sample, with DC errors from -3.95 to +7.87 mV.
-
-The limits of the rows are given in the following table.
-
-| Row | Limit | Row | Limit |
-|---|---|---|---|
-| dc_level | ±20 mV | range_ends | 1 |
-| cal_time | at most 10 us | vp_settling, tap_settling | at most 250 ns |
-| transfer | ±5 % | tree_resistance | at most 40 kOhm |
-| noise | at most 300 uV | decision_time | at most 10 ns |
-| droop | ±2 mV | reset_gap, plate_gap | 10 to 50 ns |
-| supply_current | at most 70 uA | select_in_reset | 0 |
-| function_tt, function | 1 | plate_edge_rise, plate_edge_fall | 50 to 70 ns |
-| stability | at most 5 % | path_resistance | at most 5 kOhm |
-| startup | at most 2 us | read_transfer | ±2 % |
-| crosstalk (stretch) | ±0.5 mV | comparator_offset (sigma) | at most 3.5 mV |
-| headroom_margin, headroom_read_end | at least 50 mV | tail_low, tail_high | 16 to 24 uA |
-| boost_phase_margin | at least 45 degrees | dc_level_centred | ±5 mV |
-| range_end_transfer | ±5 % | out_min | at least -0.1 V |
-| sum_leakage | ±1440 pA | dc_level_spread | ±12 mV |
 
 headroom_read_end is missed at tt, slow_hot and fast_hot and stays open, as section 6 explains. Every other row is met at every corner.
 
@@ -160,3 +106,10 @@ Only the charge amplifier is drawn. The other blocks are simulated as schematics
 The output stage keeps 50 mV of saturation margin with OUT at 5/8 VDD at every corner, but not at the end of a read of a 3 pF sensor at tt, slow_hot and fast_hot, where OUT falls to 0.28 to 0.32 V while the NMOS cascode and mirror need about 0.32 to 0.37 V. The NMOS cascode then enters triode for the rest of that read and the gain falls, and with fast NMOS at 1.08 V and 85 C its boost loop has no gain left. Reads of sensors up to 2.2 pF keep the margin.
 
 Magic in the installed kit counts each cap_cmim top plate to the substrate and adds an edge capacitance from the top plate to its own bottom plate. Both stay in the simulated netlist, so the extracted sum node carries about 40 fF and Cf about 19 fF more than drawn. The open items of the sign-off are listed in `signoff/pending`.
+
+## 7 Open items
+
+The items that the sign-off leaves open are listed in the following table, copied from `signoff/pending` with their reasons.
+
+<!-- open begin -->
+<!-- open end -->
