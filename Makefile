@@ -7,6 +7,9 @@ CONFIG  := signoff/laksense.toml
 CORNER  ?= tt
 JOBS    ?= 4
 
+# the sign-off folder of a CI run, kept from .ci/run, for the datasheet
+RUN     ?= build/signoff/laksense
+
 # shortest bench of each block, then the whole channel
 CROSSED_BENCHES := stability boost headroom read noise startup dac comparator drive mux phase leakage \
                    calibration channel
@@ -15,7 +18,7 @@ RTL     := rtl/laksense_sar.sv
 COSIM   := tb/laksense_sar_cosim.sv
 VVP     := build/rtl/laksense_sar.vvp
 
-.PHONY: all rtl logic datasheet channel test signoff gmid leakage figures crossed layout extract layout-figure clean \
+.PHONY: all rtl logic datasheet channel supply test signoff gmid leakage figures crossed layout extract layout-figure clean \
         model-runs model-linearity model-noise model-yield model-records
 
 all: rtl
@@ -69,20 +72,28 @@ crossed: rtl logic extract
 gmid:
 	$(PYTHON) model/gmid.py --out doc/gmid
 
-figures: rtl logic extract
-	signoff sim $(CONFIG) channel --corner tt --out build/signoff/figures_tt
-	signoff sim $(CONFIG) channel --corner slow_cold --samples 0 --out build/signoff/figures_slow_cold
-	$(PYTHON) tools/plot_channel.py build/signoff/figures_tt/spec/channel/tt/channel_waves.txt \
-	    doc/figures/channel_tt.png --title "Channel at tt: calibration, reads on three channels, held read"
-	$(PYTHON) tools/plot_channel.py build/signoff/figures_slow_cold/spec/channel/slow_cold/channel_waves.txt \
-	    doc/figures/channel_slow_cold.png --title "Channel at slow_cold: calibration, reads on three channels, held read"
+# datasheet figures from the channel runs of a sign-off (RUN)
+figures:
+	$(PYTHON) tools/plot_channel.py $(RUN)/spec/channel/tt/channel_waves.txt doc/figures/channel_tt.png \
+	    --title "Channel at tt: calibration, reads on three channels, held read"
+	$(PYTHON) tools/plot_channel.py $(RUN)/spec/channel/slow_cold/channel_waves.txt doc/figures/channel_slow_cold.png \
+	    --title "Channel at slow_cold: calibration, reads on three channels, held read"
+	$(PYTHON) tools/plot_datasheet.py $(RUN)/spec/channel/tt doc/figures --corner tt
+	$(PYTHON) tools/plot_datasheet.py $(RUN)/spec/channel/slow_cold doc/figures --corner slow_cold
+
+# ==============================================================================
+# Supply current with the logic in kit cells
+# ==============================================================================
+
+# one gate-level channel run at each corner, SUPPLY_JOBS at a time, failures recorded
+SUPPLY_JOBS ?= 3
+
+supply: rtl logic extract
+	$(PYTHON) tools/supply_record.py --out build/supply --doc doc/supply.md -j $(SUPPLY_JOBS)
 
 # ==============================================================================
 # Datasheet
 # ==============================================================================
-
-# the sign-off folder of a CI run, kept from .ci/run
-RUN ?= build/signoff/laksense
 
 datasheet:
 	$(PYTHON) tools/datasheet.py $(RUN)

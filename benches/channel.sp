@@ -9,13 +9,15 @@ laksense channel testbench
 * Logic
 * ==============================================================================
 * The SAR runs in Icarus through d_cosim, or with logic_cells = 1 as its
-* synthesised netlist of kit cells (make supply), which costs about twice the
-* CPU time of the run and is kept for the supply current record.
-.param logic_cells = 0
-.param gate_level  = {logic_cells}
+* synthesised netlist of kit cells (make supply), which costs about 3.5 times
+* the CPU time of the run and is kept for the supply current record.
+* ngspice applies .options in both branches of an .if, so the gate-level
+* options are set in the control section.
+.param  logic_cells = 0
+.param  gate_level  = {logic_cells}
+.csparam gate_level = {gate_level}
 .if (gate_level == 1)
 .include benches/sar_cells.inc
-.options cshunt=1e-16
 .else
 .include benches/sar_logic.inc
 .endif
@@ -73,6 +75,15 @@ VADD  add      0  pwl(0 1 13.6u 1 13.602u 0)
 save v(out) v(xch.vp) v(done) v(drvpad) v(xch.xcore.drv) v(xch.xcore.sum) v(clk)
 save v(xch.xcore.sel0m) v(xch.xcore.sel1m) v(xch.xcore.rst) v(add) i(VSUP) v(vdd)
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xch.xcore.tap) v(strobe)
+* The kit cells' node charges (1 to 3 fC) lie below the default chgtol of
+* 10 fC, so their edges never shortened the step. Newton then met the flops
+* switching within one step, went to NaN, and every shorter retry stayed NaN
+* down to 1e-20 s ('timestep too small' at drvpad, the first free node).
+* With 1e-16 the slow corners still stopped at the SEL change at 17 us.
+if gate_level eq 1
+  save i(VLOGIC)
+  option chgtol=1e-17
+end
 run
 
 let vsup = 0
@@ -311,6 +322,10 @@ if t_w0 gt 0
     meas tran i_avg avg i(VSUP) from=$&t_w0 to=$&t_w1 > /dev/null
     let idd = -i_avg * 1e6
     let idd_found = 1
+    if gate_level eq 1
+      meas tran i_logic avg i(VLOGIC) from=$&t_w0 to=$&t_w1 > /dev/null
+      let idd_logic = i_logic * 1e6
+    end
   end
 end
 
@@ -342,6 +357,9 @@ if reads eq 5
   end
   if idd_found eq 1
     echo "idd_ua = $&idd"
+    if gate_level eq 1
+      echo "idd_logic_ua = $&idd_logic"
+    end
   end
 end
 if drift_found eq 1

@@ -158,7 +158,9 @@ The findings are listed in the following table.
      - wrong channel for one read
      - SEL is registered at CLK fall with 50 ns setup and hold, and reaches the
        mux at the next reset phase.
-     - ``channel`` testbench moves SEL at three points of the cycle
+     - ``channel`` testbench moves SEL at three points of the cycle; the
+       ``logic`` testbench at eight points; the flow times SEL's setup and
+       hold of 50 ns at the CLK fall (rows ``flow_setup``, ``flow_hold``)
 
 3 Review of the first cut
 =========================

@@ -82,10 +82,10 @@ spread,slow_cold sample 1,-4.0,mV,schematic
 spread,slow_cold sample 2,9.1,mV,schematic
 spread,slow_cold sample 3,-10.5,mV,schematic
 supply_current,tt,69.2,uA,schematic
-model_agreement,tt,-1.2,%,schematic
-model_agreement,slow_cold,2.1,%,schematic
-model_agreement,slow_hot,0.4,%,schematic
-model_agreement,fast_hot,-0.3,%,schematic
+model_agreement,tt,-1.2,%,configured
+model_agreement,slow_cold,2.1,%,configured
+model_agreement,slow_hot,0.4,%,configured
+model_agreement,fast_hot,-0.3,%,configured
 resolution,tt,1.4,fF,schematic
 resolution,slow_cold,0.8,fF,schematic
 resolution,slow_hot,1.1,fF,schematic
@@ -214,3 +214,32 @@ def test_passed_row_without_value_fails(tmp_path):
     values = pathlib.Path(arguments[0]) / "spec" / "values.csv"
     values.write_text("\n".join(line for line in VALUES.splitlines() if not line.startswith("supply_current")) + "\n")
     assert datasheet.main(arguments) == 1
+
+
+def test_printed_figures_fill_their_table(tmp_path):
+    run = tmp_path / "run"
+    for corner, idd in (("tt", "69.1703"), ("fast_hot", "78.6382")):
+        folder = run / "spec" / "channel" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"droop_mv = 0.33\nidd_ua = {idd}\nfunction_ok = 1\n")
+    text = datasheet.figure_table(run, "channel", [("idd_ua", "Supply current", "uA")])
+    assert "| Figure | tt | fast_hot | Unit |" in text
+    assert "| Supply current | 69.17 | 78.64 | uA |" in text
+
+
+def test_figure_missing_from_a_log_fails(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("agreement_pct = 0.07\nresolution_ff = garbled\n")
+    assert datasheet.printed_figures(tmp_path, "model", "tt") == {"agreement_pct": 0.07}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.figure_table(tmp_path, "model", [("resolution_ff", "Resolution", "fF")])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.figure_table(tmp_path, "noise", [("vout_noise_uv", "Noise", "uV")])
+
+
+def test_the_datasheet_holds_every_marker():
+    sheet = (pathlib.Path(__file__).resolve().parents[1] / "doc" / "datasheet.md").read_text()
+    for name in ["rows", "open", *datasheet.FIGURE_TABLES]:
+        assert sheet.count(f"<!-- {name} begin -->") == 1
+        assert sheet.count(f"<!-- {name} end -->") == 1

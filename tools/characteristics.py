@@ -20,11 +20,13 @@ import math
 import pathlib
 import re
 import sys
-import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import config_rows  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 FIELDS = {"row", "where", "value", "unit", "netlist"}
-NETLISTS = {"layout": "extracted", "schematic": "schematic"}
+NETLISTS = {"layout": "extracted", "schematic": "schematic", "configured": "configured"}
 SETTING = re.compile(r"^(\w+)=([\w.+-]+)$")
 
 
@@ -75,7 +77,7 @@ def read_values(path):
                 raise ValueError(f"{path}:{line}: value {record['value']!r} is not finite")
             netlist = record["netlist"].strip()
             if netlist not in NETLISTS:
-                raise ValueError(f"{path}:{line}: netlist {netlist!r} is neither layout nor schematic")
+                raise ValueError(f"{path}:{line}: netlist {netlist!r} is not layout, schematic or configured")
             entry = table.setdefault(name, {"unit": record["unit"], "netlists": set(),
                                             "row": record["row"], "settings": settings})
             entry[where] = value
@@ -93,16 +95,7 @@ def number(value):
 
 def row_benches(config):
     """{row: bench} from a configuration and the files it includes."""
-    benches, pending = {}, [pathlib.Path(config)]
-    while pending:
-        with open(pending.pop(), "rb") as handle:
-            data = tomllib.load(handle)
-        include = data.get("include")
-        if include:
-            pending += [pathlib.Path(item) for item in ([include] if isinstance(include, str) else include)]
-        for spec in data.get("spec", []):
-            benches[spec["name"]] = spec["figure"].split(".")[0]
-    return benches
+    return {spec["name"]: spec["figure"].split(".")[0] for spec in config_rows.read_specs(config)}
 
 
 def extracted_cells(run, bench, corner, settings=()):

@@ -19,7 +19,9 @@ import pathlib
 import re
 import subprocess
 import sys
-import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import config_rows  # noqa: E402
 
 CONFIG = "signoff/laksense.toml"
 
@@ -69,18 +71,7 @@ def write_config(folder):
 
 def row_corners(config):
     """Return {row: corners or None} from the configuration and its includes."""
-    rows = {}
-    pending = [pathlib.Path(config)]
-    while pending:
-        path = pending.pop()
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-        include = data.get("include")
-        if include:
-            pending += [pathlib.Path(item) for item in ([include] if isinstance(include, str) else include)]
-        for spec in data.get("spec", []):
-            rows[spec["name"]] = spec.get("corners")
-    return rows
+    return {spec["name"]: spec.get("corners") for spec in config_rows.read_specs(config)}
 
 
 # ==============================================================================

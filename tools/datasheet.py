@@ -7,8 +7,10 @@ sign-off run of the channel: every row with its conditions, limit, value at
 each corner, unit and source, and the open items with their reasons.
 
 Each table sits between a pair of markers, <!-- NAME begin --> and
-<!-- NAME end -->, and everything between them is replaced. A marker that is
-missing, a row without a value or a report without its checks stops the tool.
+<!-- NAME end -->, and everything between them is replaced. A marker of the
+rows, open items or results that is missing, a row without a value or a
+report without its checks stops the tool. The tables of printed figures are
+filled where the datasheet holds their markers.
 """
 
 import argparse
@@ -16,10 +18,10 @@ import json
 import pathlib
 import re
 import sys
-import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import characteristics  # noqa: E402
+import config_rows  # noqa: E402
 
 CORNERS = characteristics.CORNERS
 STATISTIC = re.compile(r"^(\w+), (mean|sigma|sigma/mean|3sigma) of (\d+) samples$")
@@ -33,8 +35,84 @@ COMMAND_SOURCES = {
 }
 
 
+# where the command testbenches that no corner bears on are judged
+NO_CORNER_PLACES = {
+    "logic": "no corner",
+    "flow": "slow and fast",
+}
+
+
+# tables of printed figures, each from one testbench's runs at the corners
+FIGURE_TABLES = {
+    "supply": ("channel", [
+        ("idd_ua", "Supply current, logic in d_cosim left out", "uA"),
+    ]),
+    "model": ("model", [
+        ("agreement_pct", "Model transfer against the transistor transfer", "%"),
+        ("transfer_model_pct", "Model transfer against -VDD/Cf, Cf measured", "%"),
+        ("transfer_sim_pct", "Transistor transfer against -VDD/Cf, Cf measured", "%"),
+        ("resolution_ff", "Resolution of one read, rms", "fF"),
+        ("noise_uv", "Output noise, 1 kHz to 10 MHz", "uV"),
+        ("yield_pct", "Calibrations within ±20 mV, 10,000 draws", "%"),
+        ("yield_12mv_pct", "Calibrations within ±12 mV, 10,000 draws", "%"),
+        ("dc_error_mean_mv", "DC error mean", "mV"),
+        ("dc_error_sigma_mv", "DC error sigma", "mV"),
+        ("cmp_trip_sigma_mv", "Comparator trip sigma, 12 draws", "mV"),
+        ("droop_mv", "Droop over 10 us from the sum node's leakage", "mV"),
+    ]),
+    "logic": ("logic", [
+        ("failures", "Failed checks of the SAR testbench", ""),
+        ("checks", "Checks made", ""),
+        ("unknown_outputs", "Unknown outputs after reset", ""),
+    ]),
+    "flow": ("flow", [
+        ("setup_slack_ns", "Worst setup slack, slow and fast", "ns"),
+        ("hold_slack_ns", "Worst hold slack, slow and fast", "ns"),
+        ("route_violations", "Router violations", ""),
+    ]),
+}
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
 class DatasheetError(Exception):
     pass
+
+
+def printed_figures(run, bench, corner):
+    """{name: value} that one run of a testbench printed in its log."""
+    folder = pathlib.Path(run) / "spec" / bench / corner
+    for log_name in ("command.log", "run.log"):
+        log = folder / log_name
+        if log.exists():
+            break
+    else:
+        return None
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise DatasheetError(f"{log}: {line.strip()!r} is no number")
+    return figures
+
+
+def figure_table(run, bench, figures):
+    columns = [corner for corner in CORNERS if printed_figures(run, bench, corner) is not None]
+    if not columns:
+        raise DatasheetError(f"no run of {bench} in {run}")
+    printed = {corner: printed_figures(run, bench, corner) for corner in columns}
+    header = ["Value"] if bench in NO_CORNER_PLACES else columns
+    lines = ["| Figure | " + " | ".join(header) + " | Unit |", "|---|" + "---|" * len(columns) + "---|"]
+    for name, label, unit in figures:
+        cells = []
+        for corner in columns:
+            if name not in printed[corner]:
+                raise DatasheetError(f"{bench} at {corner} printed no {name}")
+            cells.append(number(printed[corner][name]))
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
+    return "\n".join(lines)
 
 
 # ==============================================================================
@@ -42,22 +120,9 @@ class DatasheetError(Exception):
 # ==============================================================================
 
 def read_rows(config):
-    """Rows of a configuration and its includes, in file order."""
-    rows, pending, seen = [], [pathlib.Path(config)], set()
-    while pending:
-        path = pending.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-        include = data.get("include")
-        if include:
-            pending[:0] = [pathlib.Path(item) for item in ([include] if isinstance(include, str) else include)]
-        for spec in data.get("spec", []):
-            spec = dict(spec)
-            spec["locked"] = path.name.endswith(".limits.toml")
-            rows.append(spec)
+    """Rows of a configuration and its includes, the locked ones first."""
+    rows = [{**spec, "locked": spec["source"].name.endswith(".limits.toml")}
+            for spec in config_rows.read_specs(config)]
     if not rows:
         raise DatasheetError(f"{config}: no rows")
     return sorted(rows, key=lambda spec: not spec["locked"])
@@ -250,6 +315,7 @@ def results_table(rows, corner_values, statistics, status, run):
                              + ("not measured (stretch)" if spec.get("stretch") else "not measured") + " |")
                 continue
             worst, where, _, entry = max(candidates, key=lambda item: distance(spec, item[0]))
+            where = NO_CORNER_PLACES.get(spec["figure"].split(".")[0], where)
             source = source_of(spec, entry)
         figure = f"{number(worst)} {spec.get('unit', '')}".strip()
         lines.append(f"| {spec.get('about', name)} | {limit_text(spec)} | {figure} | {where} | "
@@ -304,6 +370,9 @@ def main(argv=None):
         sheet = pathlib.Path(args.datasheet).read_text()
         sheet = replace_between(sheet, "rows", rows_table(rows, corner_values, statistics, status, args.run))
         sheet = replace_between(sheet, "open", open_table(pending))
+        for name, (bench, figures) in FIGURE_TABLES.items():
+            if f"<!-- {name} begin -->" in sheet:
+                sheet = replace_between(sheet, name, figure_table(args.run, bench, figures))
         readme = pathlib.Path(args.readme).read_text()
         readme = replace_between(readme, "results", results_table(rows, corner_values, statistics, status, args.run))
     except (OSError, ValueError, KeyError, DatasheetError) as error:

@@ -41,11 +41,21 @@ Each request comes from one gate that merges CLK with register outputs: strobe f
 
 EN's assertion reaches rst_req and the other registers through clear arcs, which OpenSTA does not follow, so it is not timed. It is asynchronous by design and monotonic (rst_req rises and stays high until EN is high again and two CLK rises have passed). The release of en_sync is synchronous with CLK rise and is timed as recovery and removal at every register it clears.
 
-code is combinational from cmp and CLK while CLK is high and is timed by its 50 ns bound. Its branches change at the CLK fall, when the register update leaves its value unchanged, and the bound covers that edge too. No gate-level simulation was run to show whether code glitches there before it settles.
+code is combinational from cmp and the registers and is timed by its 50 ns bound. From the strobe until the registers have updated at the CLK fall it is selected by the judged register, which equals the step from the CLK rise until the fall's update, so the update leaves its value unchanged. The SAR testbench checks that code changes once at most at each edge in RTL. No gate-level simulation was run to show whether the gates of the code logic glitch while the step register changes.
 
 ## 3 Results
 
-The figures below come from `signoff sim signoff/laksense.toml flow --corner tt --samples 0 --out build/work/flow`, run on 2026-12-20 on commit 95b1c19 with the flow files of this note added. The worst slack of each group of checks at each corner is given in the following table.
+The figures of the CI run of commit d857092 (`.ci/run` on a clean clone, 2026-12-20) are given in the following table. That RTL holds the judged register, which keeps the code steady at the CLK fall.
+
+| Figure | Value | Limit |
+|---|---|---|
+| setup_slack_ns | 8.644 | at least 0 |
+| hold_slack_ns | 0.0938 | at least 0 |
+| route_violations | 0 | at most 0 |
+
+The routed logic has 154 cells with 2284 um² of cell area at 43 % utilisation. Synthesis gives 1936 um² with 22 registers. In that CI run the flow took 141.1 s of wall time with every core of the machine busy.
+
+The worst slack of each group of checks at each corner is given in the following table, from the development run `signoff sim signoff/laksense.toml flow --corner tt --samples 0 --out build/work/flow` on commit 95b1c19 with the flow files of this note added, before the judged register was added to the RTL.
 
 | Check | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
 |---|---|---|---|---|
@@ -58,12 +68,4 @@ The figures below come from `signoff sim signoff/laksense.toml flow --corner tt 
 | EN to the synchroniser's clear pins | 20.05 | not checked | 20.03 | not checked |
 | Whole design | 8.09 | 0.27 | 9.17 | 0.12 |
 
-The bench prints the worst of both corners, which are given in the following table.
-
-| Figure | Value | Limit |
-|---|---|---|
-| setup_slack_ns | 8.089 | at least 0 |
-| hold_slack_ns | 0.1163 | at least 0 |
-| route_violations | 0 | at most 0 |
-
-The routed logic has 153 cells (including 24 clock tree buffers and loads) with 2297 um² of cell area, in a die of 106.24 um by 106.24 um around a core of 70.56 um by 68.04 um. Synthesis alone gives 92 cells and 1776 um². The clock tree builder also buffers three nets of the code logic that CLK reaches through gates. The run took 110 s of CPU time (94.3 s user, 15.3 s system) on a machine shared with other jobs, of which the detailed route took 53 s. Earlier runs of the same flow with a first version of the request checks took 87 s to 103 s.
+That run had 153 cells (including 24 clock tree buffers and loads) with 2297 um² of cell area, in a die of 106.24 um by 106.24 um around a core of 70.56 um by 68.04 um, and took 110 s of CPU time (94.3 s user, 15.3 s system) on a machine shared with other jobs, of which the detailed route took 53 s.

@@ -63,7 +63,7 @@ The transistor transfer is (ΔV_out(2.2 pF) - ΔV_out(2.0 pF)) / 0.2 pF from the
 
 ## 4 Results
 
-The figures in the following table come from `signoff sim signoff/laksense.toml model --corner CORNER --samples 0 --out build/work/model_CORNER` on commit 95b1c19 with the model's uncommitted changes, 2026-12-20. Each run took one ngspice thread at a time, and cpu_s is the CPU time of the script and its simulations.
+The figures in the following table come from `signoff sim signoff/laksense.toml model --corner CORNER --samples 0 --out build/work/model_CORNER` on commit 95b1c19 with the model's uncommitted changes, 2026-12-20. Each run took one ngspice thread at a time, and cpu_s is the CPU time of the script and its simulations. The model testbench in the CI run of commit d857092 printed the same figures at every corner, apart from cpu_s.
 
 | Figure | Unit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -112,4 +112,4 @@ The tap's ratio error from rppd mismatch, the settling of vp at each strobe and 
 
 Records too long for CI use the model and are written under `doc/model/` by `make model-records`, which runs the model testbench at tt, at 1.08 and 1.32 V and at -40 and 85 C (typical process), and then writes the linearity from 1.5 to 3 pF, the noise spectrum and the calibration yield against supply and temperature with `model/records.py`. Each record names its runs and commit.
 
-In the records of 2026-12-20 (runs in `build/model`, commit 95b1c19 with the model's uncommitted changes) every supply and temperature setting kept all draws within ±20 mV, and 99.54 % (1.32 V) to 99.95 % (-40 C) within ±12 mV. The model's transfer of each 0.1 pF step from 1.5 to 3 pF stays within -1.1 % of -VDD/C_f at tt, and the band noise at tt is 124.0 uVrms. `make model-runs` also rebuilds the layout and its extraction first, as the channel targets do. The runs of these records were made with `model/records.py run` directly, on the extraction that `make rtl extract` had made in the same worktree.
+In the records of 2026-12-20 (runs in `build/model`, commit d857092) every supply and temperature setting kept all draws within ±20 mV, and 99.54 % (1.32 V) to 99.95 % (-40 C) within ±12 mV. The model's transfer of each 0.1 pF step from 1.5 to 3 pF stays within -1.1 % of -VDD/C_f at tt, and the band noise at tt is 124.0 uVrms. `make model-runs` also rebuilds the layout and its extraction first, as the channel targets do.
