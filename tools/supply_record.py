@@ -201,12 +201,12 @@ def main(argv=None):
     parser.add_argument("--out", default="build/supply", help="run folder")
     parser.add_argument("--doc", default="doc/supply.md", help="record to write")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners, comma-separated")
-    parser.add_argument("-j", "--jobs", type=int, default=3, help="runs at once, at most 3")
+    parser.add_argument("-j", "--jobs", type=int, default=3, help="runs at once, one for each corner at most")
     args = parser.parse_args(argv)
 
     corners = [corner for corner in args.corners.split(",") if corner]
-    if not corners or not 1 <= args.jobs <= 3:
-        print("supply_record: give at least one corner and 1 to 3 jobs", file=sys.stderr)
+    if not corners or not 1 <= args.jobs <= len(CORNERS):
+        print("supply_record: give at least one corner and no more jobs than corners", file=sys.stderr)
         return 2
     out_root = pathlib.Path(args.out)
     out_root.mkdir(parents=True, exist_ok=True)

@@ -18,22 +18,18 @@ Every analog block is a hand-written SPICE subcircuit in `blocks/`, sized from t
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a clean clone of commit 124d15d with the shared documents beside it, on 2026-12-20. `signoff/chargeamp.toml` ended SIGNOFF PASS and `signoff/laksense.toml` SIGNOFF OPEN, and CI took 1233 s on 8 cores, with 153.8 core-minutes in all and a longest single run of 257.9 s (a calibration sample at slow_cold). The charge amplifier is drawn, and every figure whose testbench holds it comes from its extracted netlist (capacitance only, with its parallel transistor units merged). The other blocks are schematics with estimated wire loads and junction areas. The specification's rows are listed in the following table, each with its worst value over the corners.
+The figures below come from `.ci/run` on a clean clone of commit COMMIT with the shared documents beside it, on DATE. `signoff/chargeamp.toml` ended SIGNOFF PASS and `signoff/laksense.toml` SIGNOFF OPEN, with only the row headroom_read_end open, which is out of reach (see below). CI took CI_WALL s on 8 cores, with CORE_MIN core-minutes of runs in all and a longest single run of LONGEST. The charge amplifier is drawn, and every figure whose testbench holds it comes from its extracted netlist (capacitance only, with its parallel transistor units merged). The other blocks are schematics with estimated wire loads and junction areas. The rows of the specification are listed in the following table, written by `make datasheet` from that run, each with its worst value over the corners.
 
 <!-- results begin -->
 <!-- results end -->
 
-The drawn amplifier passed the kit's DRC with zero errors and matched its schematic in LVS, and the planted layout fault (one Cf unit's top plate off sum) and the planted circuit fault (a short reset-phase delay) were both caught. The project's own rows were met in the same run except one. The least saturation margin at 5/8 VDD is 52.3 mV (slow_cold, limit 50), the tail stays between 16.1 and 22.1 uA at both range ends, the gain-boost loops keep at least 56.7 degrees of phase margin, and the comparator's offset sigma is 2.57 mV. The margin at the end of a 3 pF read (-130 mV at fast_hot) is out of reach for this output stage and is listed in `signoff/pending` with its analysis, as are the parts not built yet. The supply current at tt leaves 0.8 uA for the logic, which is not yet simulated at transistor level. The datasheet lists every row at every corner.
+The drawn amplifier passed the kit's DRC with zero errors and matched its schematic in LVS. All four planted faults were caught: the layout fault (one Cf unit's top plate off sum) by LVS, the two circuit faults (a short reset-phase delay, and a bias mirror two units short, which also lowers the model's tail current) by their rows, and the logic fault (a decision stored with the wrong sense) by the SAR testbench. The project's own block and amplifier rows were met in the same run except one. The margin at the end of a 3 pF read is out of reach for this output stage and is listed in `signoff/pending` with its analysis and best figures. The stretch row of resolution is missed at slow_hot (1.21 fF against 1 fF). The supply current row leaves out the logic, which runs in d_cosim in the sign-off. SUPPLY_SENTENCE The datasheet (`doc/datasheet.md`) lists every row at every corner.
 
-The shortest testbench of every block and the calibration and channel testbenches were also run at ten crossed corners (`make crossed`, record in `doc/crossed.md`, commit 2000e72). No run stopped on the simulator, and every row of the specification held at every crossing except the supply current, which the specification sets at tt only. The saturation margin at 5/8 VDD is at least 55.1 mV at every crossing and the tail stays between 16.3 and 23.1 uA. Two of the project's aims are missed there and listed in `signoff/pending`: the calibrated DC level is 5.008 mV against ±5 mV with fast MOS and wcs passives at 1.32 V and 85 C, and with fast NMOS at 1.08 V and 85 C the NMOS boost loop has no gain left at the end of a 3 pF read.
-
-The charge amplifier as drawn is shown below (170 um by 327 um, Cf in the 6 by 6 array at the top with its ring of dummy units).
-
-![Charge amplifier layout](doc/figures/chargeamp_layout.png)
+The shortest testbench of every block and the calibration and channel testbenches were also run at ten crossed corners (`make crossed`, record in `doc/crossed.md`, commit 2000e72). No run stopped on the simulator, and every row of the specification held at every crossing except the supply current, which the specification sets at tt only. Two of the project's aims are missed there and listed in `signoff/pending`.
 
 ## 3 Running it
 
-On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with gdstk and `signoff` on the path), the charge amplifier is drawn and extracted, and the whole channel runs at the typical corner, with
+On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Yosys, the OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `signoff` on the path), the charge amplifier is drawn and extracted, and the whole channel runs at the typical corner, with
 
     make extract
     make channel
@@ -42,7 +38,22 @@ and the tests that CI runs pass with
 
     python3 -m pip install numpy scipy pytest matplotlib gdstk && make test
 
-`make layout` draws the charge amplifier into `build/layout/chargeamp.gds`, and `make extract` extracts it with `signoff extract` and merges its parallel transistor units into the netlist that the channel testbenches simulate. `make crossed` runs the shortest testbench of every block and the calibration and channel testbenches at ten crossed corners and writes `doc/crossed.md`. `.ci/run` installs the Python packages, builds the logic for d_cosim, draws and extracts the amplifier, runs `make test`, and then runs `signoff run` on both configurations.
+The make targets are listed in the following table.
+
+| Target | What it does |
+|---|---|
+| `rtl` | Builds the SAR for d_cosim |
+| `logic` | Synthesises the SAR to the kit's cells with Yosys and writes it as a SPICE netlist of kit cells |
+| `layout`, `extract` | Draws the charge amplifier, extracts it with `signoff extract` and merges its parallel transistor units |
+| `channel` | Runs the whole channel at one corner (`CORNER=tt`) |
+| `signoff` | Runs `signoff run` on the channel's configuration |
+| `crossed` | Runs the shortest testbench of every block and the channel testbenches at ten crossed corners and writes `doc/crossed.md` |
+| `model-records` | Runs the model testbench at the supply and temperature ends and writes the model's linearity, noise and yield records into `doc/model/` |
+| `supply` | Runs the channel with the logic as kit cells at the four corners and writes `doc/supply.md` |
+| `datasheet`, `figures` | Fill the datasheet's and this file's tables and draw the datasheet's waveform figures from a CI run's sign-off folder (`RUN`, by default `build/signoff/laksense`) |
+| `test` | Runs the tests of the project's own scripts |
+
+`.ci/run` installs the Python packages, builds the logic, draws and extracts the amplifier, runs `make test`, runs `signoff run` on both configurations, prints the open items and the run times, and runs the datasheet tool on that run.
 
 ## 4 Sign-off
 
@@ -51,7 +62,7 @@ The project needs the `signoff` command, which is installed on the design machin
 | Configuration | Kind | What it checks |
 |---|---|---|
 | `signoff/chargeamp.toml` | analog | The drawn charge amplifier: zero DRC errors in the kit's deck, an LVS match, and its overshoot row at the four corners on the extracted netlist, with a planted layout fault that LVS must catch |
-| `signoff/laksense.toml` | models | Every row of the specification and the project's block rows at the four corners of the specification (tt; slow_cold and slow_hot at ss, 1.08 V, -40 C and 85 C; fast_hot at ff, 1.32 V, 85 C) and the fixed-seed mismatch samples, with the charge amplifier extracted and the other blocks schematic, and a planted circuit fault that a row must catch |
+| `signoff/laksense.toml` | models | Every row of the specification and the project's block rows at the four corners of the specification (tt; slow_cold and slow_hot at ss, 1.08 V, -40 C and 85 C; fast_hot at ff, 1.32 V, 85 C) and the fixed-seed mismatch samples, with the charge amplifier extracted and the other blocks schematic; the model, the logic testbench and the flow as command testbenches; two planted circuit faults and a planted logic fault that rows must catch |
 
 ## 5 Files
 
@@ -62,9 +73,10 @@ The repository is organised as in the following table.
 | `blocks/` | One subcircuit a block, and `channel.spice`, the top level with estimated wire loads |
 | `layout/` | The charge amplifier's layout script and a check of its extracted Cf against the unit area |
 | `benches/` | ngspice testbenches, one a figure group, their shared board and logic includes, and the margin reader of the headroom testbench |
-| `rtl/`, `tb/` | SAR logic, and its one-vector wrapper for d_cosim |
-| `model/` | gm/ID table generator |
-| `tools/` | Run-time report, datasheet table, crossed-corner runs, unit merging of the extracted netlist and plots |
+| `rtl/`, `tb/` | SAR logic, its wrapper for d_cosim, its self-checking testbench, reset test and their command script |
+| `flow/` | The OpenROAD flow script of the SAR, its configuration and constraints, and its report reader |
+| `model/` | gm/ID table generator, the model of errors and noise, its command testbench and its records script |
+| `tools/` | Run-time report, datasheet tables and figures, crossed-corner runs, the kit-cell netlist writer, unit merging of the extracted netlist and plots |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
-| `doc/` | Datasheet, design review findings, design failures, crossed corners, gm/ID tables, figures and block notes |
-| `tests/` | Tests of the project's own measurement code, test decks (`cases/`) and planted faults (`faults/`) |
+| `doc/` | Datasheet, design review findings, design failures, crossed corners, model and supply records, gm/ID tables, figures and block notes |
+| `tests/` | Tests of the project's own scripts, test inputs (`cases/`) and planted faults (`faults/`) |
