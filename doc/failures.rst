@@ -437,3 +437,23 @@ table.
        the decision while that register equals the step, so the code holds
        until the registers have updated. The calibration testbench at tt gave
        the same DC error, code and calibration time before and after.
+   * - channel with the logic as kit cells
+     - The run stopped with 'timestep too small' (trouble with node drvpad)
+       at a CLK edge or in the supply ramp. A kit cell's node holds 1 to
+       3 fC, below ngspice's default chgtol of 10 fC, so the logic's edges
+       never shortened the step, and Newton diverged to NaN when a flop
+       switched within one step.
+     - The gate-level path sets chgtol=1e-17 in the control section. 1e-16
+       was enough at tt and fast_hot, but slow_cold and slow_hot still stopped
+       at the CLK fall that registers a SEL change.
+   * - channel testbench options
+     - ngspice applies an .options line in both branches of an .if, so a
+       cshunt meant for the gate-level path also added 802 capacitors to the
+       d_cosim path, which CI runs.
+     - Options of the gate-level path are set with the option command under
+       ``if gate_level eq 1`` in the control section.
+   * - logic supply ammeter
+     - A 0 V source between VDD and the logic's supply pin stalled KLU, and
+       the gate-level runs reached signoff's 30-minute time-out.
+     - The ammeter sits in the logic's ground return, which carries the same
+       average current over whole clock periods.

@@ -4,7 +4,7 @@
 
 ## 1 Runs
 
-The channel testbench runs the SAR logic as its synthesised netlist of kit cells (typical cell library) at transistor level, on the channel's own supply, in place of the logic in Icarus, which draws no current. A 0 V source in the logic's ground return measures the logic's own current over the same window as idd, two clock periods of reads on channel 0, over which its average equals that of the logic's supply pin. The figures below come from `make supply` on 2026-12-20 15:32 UTC, commit 921255d with uncommitted changes, one run at each corner.
+The channel testbench runs the SAR logic as its synthesised netlist of kit cells (typical cell library) at transistor level, on the channel's own supply, in place of the logic in Icarus, which draws no current. A 0 V source in the logic's ground return measures the logic's own current over the same window as idd, two clock periods of reads on channel 0, over which its average equals that of the logic's supply pin. The figures below come from `make supply` on 2026-12-20 16:10 UTC, commit 34a30bc, one run at each corner.
 
 ## 2 Supply current
 
@@ -12,15 +12,12 @@ The specification's limit is 70 uA at tt. Each corner's supply current is listed
 
 | Corner | idd with logic (uA) | Logic (uA) | Logic share (%) | Without logic (uA) | Margin (uA) | Function | CPU (s) | Status |
 |---|---|---|---|---|---|---|---|---|
-| tt | 69.86 | 0.582 | 0.83 | 69.28 | 0.14 | ok | 814 | met |
-| slow_cold | - | - | - | - | - | - | 756 | failed: ngspice: Timestep too small; time = 1.69997e-05, timestep = 1.25e-20: trouble with node "drvpad" (signoff: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.69997e-05, timestep = 1.25e-20: trouble with node "drvpad", run simulation(s) aborted and 1 more) |
-| slow_hot | - | - | - | - | - | - | 670 | failed: ngspice: Timestep too small; time = 1.69996e-05, timestep = 1.25e-20: trouble with node "drvpad" (signoff: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.69996e-05, timestep = 1.25e-20: trouble with node "drvpad", run simulation(s) aborted and 1 more) |
-| fast_hot | 80.48 | 1.742 | 2.16 | 78.74 | - | ok | 775 | informative |
+| tt | 69.86 | 0.580 | 0.83 | 69.28 | 0.14 | ok | 1016 | met |
+| slow_cold | 60.70 | 0.481 | 0.79 | 60.22 | - | ok | 1097 | informative |
+| slow_hot | 62.81 | 0.496 | 0.79 | 62.31 | - | ok | 1022 | informative |
+| fast_hot | 80.48 | 1.733 | 2.15 | 78.74 | - | ok | 935 | informative |
 
 ## 3 Summary
 
 The highest supply current with the logic is 80.48 uA, at fast_hot.
-The runs that gave no figure are listed below, with the reason.
-
-- slow_cold: ngspice: Timestep too small; time = 1.69997e-05, timestep = 1.25e-20: trouble with node "drvpad" (signoff: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.69997e-05, timestep = 1.25e-20: trouble with node "drvpad", run simulation(s) aborted and 1 more) (log build/supply/slow_cold.log)
-- slow_hot: ngspice: Timestep too small; time = 1.69996e-05, timestep = 1.25e-20: trouble with node "drvpad" (signoff: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.69996e-05, timestep = 1.25e-20: trouble with node "drvpad", run simulation(s) aborted and 1 more) (log build/supply/slow_hot.log)
+Every run gave its figures.
