@@ -79,7 +79,6 @@ figures:
 	$(PYTHON) tools/plot_channel.py $(RUN)/spec/channel/slow_cold/channel_waves.txt doc/figures/channel_slow_cold.png \
 	    --title "Channel at slow_cold: calibration, reads on three channels, held read"
 	$(PYTHON) tools/plot_datasheet.py $(RUN)/spec/channel/tt doc/figures --corner tt
-	$(PYTHON) tools/plot_datasheet.py $(RUN)/spec/channel/slow_cold doc/figures --corner slow_cold
 
 # ==============================================================================
 # Supply current with the logic in kit cells

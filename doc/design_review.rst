@@ -113,8 +113,8 @@ The findings are listed in the following table.
        supply current of the logic).
      - cosmetic to margin
      - Numbers corrected in the plan.
-     - plan text; ``channel.idd_ua`` leaves out the logic until it runs as kit
-       cells
+     - plan text; the supply record with the logic as kit cells
+       (``make supply``), see R22
    * - R11
      - A read must sink VDD x Cs x (1 + CL/Cf), 3.8 pC at fast_hot; at 12 to
        15 uA of tail the transfer at 400 ns was -9.7 to -70 %. A plain beta
@@ -249,9 +249,13 @@ each.
    * - R22
      - The supply current leaves out the logic, which runs in d_cosim.
      - incomplete figure on the thinnest row
-     - Not done in this revision. The logic at transistor level comes with
-       the synthesised SAR.
-     - open; ``channel.idd_ua`` still leaves the logic out
+     - The synthesised SAR runs as 112 kit cells in the channel testbench
+       with ``logic_cells = 1``, and prints the logic's own current. That
+       run takes 935 to 1097 s of CPU, beyond the 300 s of a CI run, so it
+       is a record at the four corners and the sign-off keeps d_cosim.
+     - ``make supply`` record: 69.86 uA at tt with the logic (0.58 uA of
+       it), 0.14 uA below the limit; ``channel.idd_ua`` in CI leaves the
+       logic out (69.17 uA)
    * - R23
      - inp and vp were joined only in the testbenches, through a 0 V source
        or a 1 mOhm resistor, so the IP's top level left the amplifier input

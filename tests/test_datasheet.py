@@ -243,3 +243,7 @@ def test_the_datasheet_holds_every_marker():
     for name in ["rows", "open", *datasheet.FIGURE_TABLES]:
         assert sheet.count(f"<!-- {name} begin -->") == 1
         assert sheet.count(f"<!-- {name} end -->") == 1
+
+
+def test_pipes_in_a_cell_are_escaped():
+    assert datasheet.cell("Least |VDS| over |VDSAT|") == "Least \\|VDS\\| over \\|VDSAT\\|"

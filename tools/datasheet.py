@@ -128,6 +128,11 @@ def read_rows(config):
     return sorted(rows, key=lambda spec: not spec["locked"])
 
 
+def cell(text):
+    """Table cell text, with the pipes of |VDS| and the like escaped."""
+    return str(text).replace("|", "\\|")
+
+
 def limit_text(spec):
     low, high, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
     unit = f" {unit}" if unit else ""
@@ -255,7 +260,7 @@ def rows_table(rows, corner_values, statistics, status, run):
             if not names:
                 if status.get(name) == "pass":
                     raise DatasheetError(f"row {name} passed with no value in the run")
-                lines.append(f"| {name} | {spec.get('about', '')} | {conditions_text(spec)} | {limit_text(spec)} | "
+                lines.append(f"| {name} | {cell(spec.get('about', ''))} | {conditions_text(spec)} | {limit_text(spec)} | "
                              + " | ".join("-" for _ in CORNERS) + f" | {spec.get('unit', '')} | - | "
                              + ("not measured (stretch)" if spec.get("stretch") else "not measured") + " |")
                 continue
@@ -264,7 +269,7 @@ def rows_table(rows, corner_values, statistics, status, run):
                         [corner_values[key][corner] for corner in CORNERS if corner in corner_values[key]])
                        for key in names]
         for key, cells, source, values in entries:
-            lines.append(f"| {key} | {spec.get('about', '')} | {conditions_text(spec)} | {limit_text(spec)} | "
+            lines.append(f"| {key} | {cell(spec.get('about', ''))} | {conditions_text(spec)} | {limit_text(spec)} | "
                          + " | ".join(cells) + f" | {spec.get('unit', '')} | {source} | {status_text(spec, status, values)} |")
     return "\n".join(lines)
 
@@ -284,7 +289,7 @@ def read_pending(path):
 def open_table(pending):
     lines = ["| Item | Reason |", "|---|---|"]
     for key, reason in pending:
-        lines.append(f"| {key} | {reason} |")
+        lines.append(f"| {key} | {cell(reason)} |")
     return "\n".join(lines)
 
 
@@ -311,14 +316,14 @@ def results_table(rows, corner_values, statistics, status, run):
             if not candidates:
                 if status.get(name) == "pass":
                     raise DatasheetError(f"row {name} passed with no value in the run")
-                lines.append(f"| {spec.get('about', name)} | {limit_text(spec)} | - | - | - | "
+                lines.append(f"| {cell(spec.get('about', name))} | {limit_text(spec)} | - | - | - | "
                              + ("not measured (stretch)" if spec.get("stretch") else "not measured") + " |")
                 continue
             worst, where, _, entry = max(candidates, key=lambda item: distance(spec, item[0]))
             where = NO_CORNER_PLACES.get(spec["figure"].split(".")[0], where)
             source = source_of(spec, entry)
         figure = f"{number(worst)} {spec.get('unit', '')}".strip()
-        lines.append(f"| {spec.get('about', name)} | {limit_text(spec)} | {figure} | {where} | "
+        lines.append(f"| {cell(spec.get('about', name))} | {limit_text(spec)} | {figure} | {where} | "
                      f"{source} | {status_text(spec, status, [worst])} |")
     return "\n".join(lines)
 

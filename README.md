@@ -14,16 +14,38 @@ laksense is a self-calibrating capacitive-sensor input channel for a microcontro
            CLK, EN, SEL[1:0] ──► [sar] ──► code[5:0], strobe, DONE;  [bias] ──► chargeamp
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `blocks/`, sized from the gm/ID tables in `doc/gmid/`. The SAR search and read sequencer is synthesisable SystemVerilog in `rtl/`, and runs inside the ngspice testbenches through d_cosim with Icarus Verilog.
+Every analog block is a hand-written SPICE subcircuit in `blocks/`, sized from the gm/ID tables in `doc/gmid/`. The SAR search and read sequencer is synthesisable SystemVerilog in `rtl/`. It runs inside the ngspice testbenches through d_cosim with Icarus Verilog, and as its synthesised netlist of the kit's cells in the supply record.
 
 ## 2 Results
 
-The figures below come from `.ci/run` on a clean clone of commit COMMIT with the shared documents beside it, on DATE. `signoff/chargeamp.toml` ended SIGNOFF PASS and `signoff/laksense.toml` SIGNOFF OPEN, with only the row headroom_read_end open, which is out of reach (see below). CI took CI_WALL s on 8 cores, with CORE_MIN core-minutes of runs in all and a longest single run of LONGEST. The charge amplifier is drawn, and every figure whose testbench holds it comes from its extracted netlist (capacitance only, with its parallel transistor units merged). The other blocks are schematics with estimated wire loads and junction areas. The rows of the specification are listed in the following table, written by `make datasheet` from that run, each with its worst value over the corners.
+The figures below come from `.ci/run` on a clean clone of commit 9278318 with the shared documents beside it, on 2026-12-20. `signoff/chargeamp.toml` ended SIGNOFF PASS and `signoff/laksense.toml` SIGNOFF OPEN, with only the row headroom_read_end open, which is out of reach (see below). CI took 1303 s on 8 cores, with 154.8 core-minutes of runs in all and a longest single run of 255.9 s (the channel testbench at slow_cold), within the 300 s that a run may take. The charge amplifier is drawn, and every figure whose testbench holds it comes from its extracted netlist (capacitance only, with its parallel transistor units merged). The other blocks are schematics with estimated wire loads and junction areas. The rows of the specification are listed in the following table, written by `make datasheet` from that run, each with its worst value over the corners.
 
 <!-- results begin -->
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Output DC level after calibration, from 5/8 VDD | ±20 mV | 3.283 mV | slow_hot | chargeamp extracted | met |
+| Share of 20 mismatch samples with the DC level within 20 mV of 5/8 VDD | at least 0.95 | 1 | slow_cold, mean of 20 samples | chargeamp extracted | met |
+| Calibration done after enable, worst clock phase | at most 10 us | 9.501 us | slow_cold | chargeamp extracted | met |
+| dVout/dCs against -VDD/Cf at the same corner, 400 ns after the drive step, mux and ESD included | ±5 % | -2.164 % | slow_hot | chargeamp extracted | met |
+| Output noise, 1 kHz to 10 MHz, reset open (.noise estimate) | at most 300 uV | 143.2 uV | fast_hot | chargeamp extracted | met |
+| Output change over 10 us after the drive step | ±2 mV | 0.4042 mV | fast_hot | chargeamp extracted | met |
+| Supply current, drive toggling at 1 MHz into four 2 pF sensors | at most 70 uA | 69.17 uA | tt | chargeamp extracted | met |
+| Pads to calibrated output: calibrates, then reads two sensors, at typical | at least 1 | 1 | tt | chargeamp extracted | met |
+| Pads to calibrated output: calibrates, then reads two sensors, every corner | at least 1 | 1 | tt | chargeamp extracted | met |
+| Charge amplifier small-step overshoot, reset closed and open, worse of the two | at most 5 % | 1.962 % | slow_cold | chargeamp extracted | met |
+| Self-biased reference settled within 2% after enable or after a supply ramp | at most 2 us | 0.8781 us | slow_hot | chargeamp extracted | met |
+| Model transfer against the transistor transfer at the same corner | ±3 % | 0.3486 % | slow_hot | model | met |
+| Self-checking SAR bench around the channel model: failed checks | at most 0 | 0 | no corner | RTL, Icarus | met |
+| Self-checking SAR bench: checks made, every final code at least once | at least 64 | 22312 | no corner | RTL, Icarus | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | no corner | RTL, Icarus | met |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | 8.644 ns | slow and fast | routed, OpenROAD | met |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.0938 ns | slow and fast | routed, OpenROAD | met |
+| Router violations of the routed logic | at most 0 | 0 | slow and fast | routed, OpenROAD | met |
+| Output change from a 200 mV step on an off channel | ±0.5 mV | 0.0222 mV | slow_hot | chargeamp extracted | met (stretch) |
+| Resolution of one read, rms (model) | at most 1 fF | 1.209 fF | slow_hot | model | missed (stretch) |
 <!-- results end -->
 
-The drawn amplifier passed the kit's DRC with zero errors and matched its schematic in LVS. All four planted faults were caught: the layout fault (one Cf unit's top plate off sum) by LVS, the two circuit faults (a short reset-phase delay, and a bias mirror two units short, which also lowers the model's tail current) by their rows, and the logic fault (a decision stored with the wrong sense) by the SAR testbench. The project's own block and amplifier rows were met in the same run except one. The margin at the end of a 3 pF read is out of reach for this output stage and is listed in `signoff/pending` with its analysis and best figures. The stretch row of resolution is missed at slow_hot (1.21 fF against 1 fF). The supply current row leaves out the logic, which runs in d_cosim in the sign-off. SUPPLY_SENTENCE The datasheet (`doc/datasheet.md`) lists every row at every corner.
+The drawn amplifier passed the kit's DRC with zero errors and matched its schematic in LVS. All four planted faults were caught: the layout fault (one Cf unit's top plate off sum) by LVS, the two circuit faults (a short reset-phase delay, and a bias mirror two units short, which also lowers the model's tail current) by their rows, and the logic fault (a decision stored with the wrong sense) by the SAR testbench. The project's own block and amplifier rows were met in the same run except one. The margin at the end of a 3 pF read is out of reach for this output stage and is listed in `signoff/pending` with its analysis and best figures. The stretch row of resolution is missed at slow_hot (1.21 fF against 1 fF). The supply current row leaves out the logic, which runs in d_cosim in the sign-off. With the logic as 112 kit cells at transistor level (`make supply`, record in `doc/supply.md`) the channel draws 69.86 uA at tt, 0.14 uA below the limit, of which the logic draws 0.58 uA. That run takes about 1000 s of CPU, beyond the 300 s of a CI run, so it is a record beside the sign-off. The datasheet (`doc/datasheet.md`) lists every row at every corner.
 
 The shortest testbench of every block and the calibration and channel testbenches were also run at ten crossed corners (`make crossed`, record in `doc/crossed.md`, commit 2000e72). No run stopped on the simulator, and every row of the specification held at every crossing except the supply current, which the specification sets at tt only. Two of the project's aims are missed there and listed in `signoff/pending`.
 

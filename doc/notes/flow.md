@@ -55,7 +55,7 @@ The figures of the CI run of commit d857092 (`.ci/run` on a clean clone, 2026-12
 
 The routed logic has 154 cells with 2284 um² of cell area at 43 % utilisation. Synthesis gives 1936 um² with 22 registers. In that CI run the flow took 141.1 s of wall time with every core of the machine busy.
 
-The worst slack of each group of checks at each corner is given in the following table, from the development run `signoff sim signoff/laksense.toml flow --corner tt --samples 0 --out build/work/flow` on commit 95b1c19 with the flow files of this note added, before the judged register was added to the RTL.
+The worst slack of each group of checks at each corner is given in the following table, from the development run `signoff sim signoff/laksense.toml flow --corner tt --samples 0` on commit 95b1c19 with the flow files of this note added, before the judged register was added to the RTL.
 
 | Check | Setup, slow (ns) | Hold, slow (ns) | Setup, fast (ns) | Hold, fast (ns) |
 |---|---|---|---|---|

@@ -63,7 +63,7 @@ The transistor transfer is (ΔV_out(2.2 pF) - ΔV_out(2.0 pF)) / 0.2 pF from the
 
 ## 4 Results
 
-The figures in the following table come from `signoff sim signoff/laksense.toml model --corner CORNER --samples 0 --out build/work/model_CORNER` on commit 95b1c19 with the model's uncommitted changes, 2026-12-20. Each run took one ngspice thread at a time, and cpu_s is the CPU time of the script and its simulations. The model testbench in the CI run of commit d857092 printed the same figures at every corner, apart from cpu_s.
+The figures in the following table come from `signoff sim signoff/laksense.toml model --corner CORNER --samples 0` on commit 95b1c19 with the model's uncommitted changes, 2026-12-20. Each run took one ngspice thread at a time, and cpu_s is the CPU time of the script and its simulations. The model testbench in the CI run of commit d857092 printed the same figures at every corner, apart from cpu_s.
 
 | Figure | Unit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
