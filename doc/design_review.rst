@@ -326,3 +326,9 @@ each.
      - The sum-side switches of a channel turn on over 146 to 241 ns, so the
        new pad is charged at a rate that the amplifier supplies.
      - row ``out_min`` (at least -0.1 V at every corner)
+   * - R32
+     - The ADC could sample at CLK fall + 400 ns, before the transfer's
+       instant; EN at power-up was unstated.
+     - failing reads
+     - Sample from CLK fall + 450 ns; hold EN low while VDD rises.
+     - ``channel`` testbench; logic reset test

@@ -27,7 +27,7 @@ The channel has the pins in the following table.
 
 ### 3.1 Off state
 
-With EN low the bias and the DAC string carry no current, the reset switch is closed, the plate is low, the DAC holds code 100000 and the comparator clock is stopped. The supply current is leakage only. EN low returns the channel to this state from any state.
+With EN low the bias and the DAC string carry no current, the reset switch is closed, the plate is low, the DAC holds code 100000 and the comparator clock is stopped. The supply current is leakage only. EN low returns the channel to this state from any state. Only EN low clears the logic, so EN must be held low while VDD rises, or taken low once after VDD is up; with EN high at power-up the registers start in any state, and DONE can stand high with a code that no search has set until EN falls.
 
 ### 3.2 Calibration
 
@@ -44,7 +44,7 @@ After the sixth decision the final code is applied with one more release, and DO
 
 ### 3.3 Reads
 
-Each clock cycle after calibration is one read. The reset is closed while CLK is high and the plate is high while CLK is low, with a non-overlap gap at both edges. OUT is settled 400 ns after the plate edge and holds until CLK rises. Stopping CLK low holds a read. The comparator clock is stopped in reads.
+Each clock cycle after calibration is one read. The reset is closed while CLK is high and the plate is high while CLK is low, with a non-overlap gap at both edges. OUT is settled 400 ns after the plate's 50 % crossing and holds until CLK rises. With four 2 pF sensors and 0.5 pF of board on DRV, the plate crosses 50 % 30.6 to 48.2 ns after the CLK fall (fast_hot to slow_hot) in the channel testbench at the four corners (`signoff sim signoff/laksense.toml channel` at commit c92f575, whose transfer figures are those of section 4), which sets the ADC sampling instant in the following table. Stopping CLK low holds a read. The comparator clock is stopped in reads.
 
 The microcontroller must keep to the timing rules in the following table.
 
@@ -53,7 +53,7 @@ The microcontroller must keep to the timing rules in the following table.
 | CLK | 1 MHz, 50 % duty cycle |
 | Calibration time | DONE rises at the CLK fall after the ninth CLK rise that finds EN high, at most 9.5 us after EN |
 | ADC acquisition start | In the reset phase, 50 ns or more after CLK rises |
-| ADC sampling instant | In the last 100 ns before CLK rises |
+| ADC sampling instant | From CLK fall + 450 ns until CLK rises |
 | ADC sampling capacitor | 2 pF behind 1 kOhm, or less |
 | SEL setup and hold to the CLK fall | 50 ns |
 | OUT load besides the ADC | 0.2 pF |
@@ -149,7 +149,7 @@ The figures below are taken from the run at tt by `tools/plot_datasheet.py`. The
 
 ![Calibration at tt](figures/calibration_tt.png)
 
-The next figures show the first read after calibration (channel 1, 2.2 pF) around the 400 ns point at which the transfer is taken, and the held read after CLK stops low, as the change of OUT from its value 400 ns after the plate edge.
+The next figures show the first read after calibration (channel 1, 2.2 pF) from 100 ns before to 700 ns after the plate's 10 % crossing, and the held read after CLK stops low, as the change of OUT from its value 400 ns after that crossing.
 
 ![Read at tt](figures/read_tt.png) ![Held read at tt](figures/hold_tt.png)
 
